@@ -1,0 +1,3 @@
+* Bare p-tap ring test instance
+.subckt ring_p_test VSUB
+.ends

@@ -1,0 +1,23 @@
+# NMOS power switch test instance
+
+lassign [lieflip::power_switch -type nfet_g5v0d10v5 -width 40 -finger 5 -length 0.5 \
+    -current 3] switch ports
+set bbox [lieflip::cell_bbox $switch]
+lassign [lieflip::ptap_ring -box $bbox] ring ring_ports
+
+# place the switch inside its ring
+lieflip::new_cell switch_n_test
+lieflip::place $switch switch 0 0
+lieflip::place $ring ring 0 0
+
+# join the body tie to the ring
+lassign [dict get $ports B] layer x1 y1 x2 y2
+lassign [dict get $ring_ports VSUB] ring_layer rx1 ry1 rx2 ry2
+set ring_x [expr {[lindex $bbox 2] + 0.43 + 0.2}]
+lieflip::paint_um metal1 $x1 [expr {($y1 + $y2) / 2 - 0.5}] [expr {$ring_x + 0.165}] [expr {($y1 + $y2) / 2 + 0.5}]
+
+# label the ports
+foreach name {D G S} {
+    lieflip::pin $name [dict get $ports $name]
+}
+lieflip::pin B [dict get $ring_ports VSUB]
