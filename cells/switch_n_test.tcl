@@ -10,11 +10,11 @@ lieflip::new_cell switch_n_test
 lieflip::place $switch switch 0 0
 lieflip::place $ring ring 0 0
 
-# join the body tie to the ring
+# join the body tie to the right side of the ring
 lassign [dict get $ports B] layer x1 y1 x2 y2
-lassign [dict get $ring_ports VSUB] ring_layer rx1 ry1 rx2 ry2
-set ring_x [expr {[lindex $bbox 2] + 0.43 + 0.2}]
-lieflip::paint_um metal1 $x1 [expr {($y1 + $y2) / 2 - 0.5}] [expr {$ring_x + 0.165}] [expr {($y1 + $y2) / 2 + 0.5}]
+set ring_right [lindex [dict get $ring_ports VSUB] 3]
+set middle [expr {($y1 + $y2) / 2.0}]
+lieflip::paint_um metal1 $x1 [expr {$middle - 0.5}] $ring_right [expr {$middle + 0.5}]
 
 # label the ports
 foreach name {D G S} {

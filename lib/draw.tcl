@@ -122,9 +122,14 @@ proc lieflip::parse_options {caller defaults arguments required} {
     return $options
 }
 
+# test for a finite number
+proc lieflip::is_number {value} {
+    return [expr {[string is double -strict $value] && $value == $value && abs($value) < 1e6}]
+}
+
 # refuse a value that is not a positive number on the grid
 proc lieflip::require_length {caller what value} {
-    if {![string is double -strict $value]} {
+    if {![lieflip::is_number $value]} {
         error "$caller: $what must be a number in um, not \"$value\""
     }
     if {$value <= 0} {
@@ -139,7 +144,7 @@ proc lieflip::require_length {caller what value} {
 proc lieflip::require_rule {caller what value key} {
     set limit [lieflip::rules::get $key]
     if {$value < $limit - 1e-9} {
-        error "$caller: $what $value um is below the $limit um of [lieflip::rules::name $key]"
+        error "$caller: $what $value um is below the [format %g $limit] um of [lieflip::rules::name $key]"
     }
 }
 
@@ -157,9 +162,15 @@ proc lieflip::place {name instance x y} {
     identify $instance
 }
 
-# paint a port's metal in the edit cell and label it there
+# paint a port's metal in the edit cell and make it a port
+#
+# The label is a point at the centre of the metal, because Magic makes a port only
+# from a label that no other label overlaps.
 proc lieflip::pin {name place} {
     lassign $place layer x1 y1 x2 y2
     lieflip::paint_um $layer $x1 $y1 $x2 $y2
-    lieflip::label_um $name $layer $x1 $y1 $x2 $y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    lieflip::label_um $name $layer $x $y $x $y
+    port make
 }

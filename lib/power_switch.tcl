@@ -49,12 +49,12 @@ proc lieflip::power_switch {args} {
     if {$finger > $finger_limit + 1e-9} {
         error "$caller: finger width $finger um is above $finger_limit um, so the middle of a finger would lie more than [lieflip::rules::get latchup_tap_distance] um from its body tie ([lieflip::rules::name latchup_tap_distance])"
     }
-    set ratio [expr {$width / $finger}]
+    set ratio [expr {double($width) / $finger}]
     set fingers [expr {int(round($ratio))}]
     if {$fingers < 1 || abs($ratio - $fingers) > 1e-6} {
         error "$caller: total width $width um is not a whole number of $finger um fingers"
     }
-    if {![string is double -strict $current] || $current <= 0} {
+    if {![lieflip::is_number $current] || $current <= 0} {
         error "$caller: rated current must be a positive number in mA, not \"$current\""
     }
     if {$straps ni {metal2 {metal2 metal3}}} {
@@ -72,12 +72,18 @@ proc lieflip::power_switch {args} {
         set strap_density [expr {$strap_density + [lieflip::rules::density $layer]}]
     }
     set strap_width [lieflip::up_to_grid [expr {$current / $strap_density}]]
+    set via1_band_min [expr {[lieflip::rules::get via1_size] + 2 * [lieflip::rules::get m1_over_via1_end]}]
     if {[llength $straps] == 1} {
-        set strap_width [expr {max(0.32, $strap_width)}]
+        set strap_width [expr {max($via1_band_min, $strap_width)}]
         set via1_band $strap_width
     } else {
-        set strap_width [expr {max(0.65, $strap_width)}]
-        set via1_band [lieflip::to_grid [expr {max(0.32, $strap_width / 2.0)}]]
+        # split a stacked strap into a via1 band and a via2 band, because Magic
+        # cannot stack via2 on via1
+        set via2_band_min [expr {[lieflip::rules::get via2_size] + \
+            2 * ([lieflip::rules::get m2_over_via2] + [lieflip::rules::get m3_over_via2])}]
+        set strap_width [expr {max($via1_band_min + $via2_band_min, $strap_width)}]
+        set via1_band [lieflip::to_grid [expr {max($via1_band_min, $strap_width / 2.0)}]]
+        set via1_band [expr {min($via1_band, $strap_width - $via2_band_min)}]
     }
 
     # place the columns
@@ -88,7 +94,7 @@ proc lieflip::power_switch {args} {
         set column_space [lieflip::rules::get m1_space_wide]
     }
     set source_drain [expr {max($contact + 2 * [lieflip::rules::get licon_to_gate], \
-        [lieflip::up_to_grid [expr {$column_width + $column_space - $length}]])}]
+        2 * [lieflip::up_to_grid [expr {($column_width + $column_space - $length) / 2.0}]])}]
     set pitch [expr {$length + $source_drain}]
     set first [lieflip::up_to_grid [expr {max(0.32 + $column_space + $column_width / 2.0, 0.58)}]]
     for {set k 0} {$k <= $fingers} {incr k} {

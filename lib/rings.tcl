@@ -8,6 +8,11 @@ proc lieflip::nwell_ring {args} {
     return [lieflip::guard_ring lieflip::nwell_ring n $args]
 }
 
+# rule behind the smallest clearance
+proc lieflip::ring_clearance_rule {kind} {
+    return [lieflip::rules::name [expr {$kind eq "p" ? "mv_ptap_to_nwell" : "mv_nwell_over_ntap"}]]
+}
+
 # smallest clearance from the box to the ring's tap
 #
 # A p-tap ring keeps the n-well spacing of a p-tap, which also covers n-diffusion and
@@ -33,7 +38,7 @@ proc lieflip::guard_ring {caller kind arguments} {
         error "$caller: box must be four numbers {x1 y1 x2 y2} in um, not \"$box\""
     }
     foreach value $box {
-        if {![string is double -strict $value] || ![lieflip::on_grid $value]} {
+        if {![lieflip::is_number $value] || ![lieflip::on_grid $value]} {
             error "$caller: box corner \"$value\" is not a number on the $lieflip::rules::grid um grid"
         }
     }
@@ -47,18 +52,24 @@ proc lieflip::guard_ring {caller kind arguments} {
     set contact [lieflip::rules::get licon_size]
     set width_min [expr {$contact + 2 * [lieflip::rules::get tap_over_licon_end]}]
     if {$width < $width_min - 1e-9} {
-        error "$caller: ring width $width um is below $width_min um, the contact with the tap enclosure of [lieflip::rules::name tap_over_licon_end] on both sides"
+        error "$caller: ring width $width um is below [format %g $width_min] um, the contact with the tap enclosure of [lieflip::rules::name tap_over_licon_end] on both sides"
     }
     set pitch_min [expr {[lieflip::rules::get mcon_size] + [lieflip::rules::get mcon_space]}]
     if {$pitch < $pitch_min - 1e-9} {
-        error "$caller: contact pitch $pitch um is below $pitch_min um, the mcon size and spacing of [lieflip::rules::name mcon_size] and [lieflip::rules::name mcon_space]"
+        error "$caller: contact pitch $pitch um is below [format %g $pitch_min] um, the mcon size and spacing of [lieflip::rules::name mcon_size] and [lieflip::rules::name mcon_space]"
     }
     set clearance_min [lieflip::ring_clearance_min $kind]
     if {$clearance < $clearance_min - 1e-9} {
-        error "$caller: clearance $clearance um is below $clearance_min um"
+        error "$caller: clearance $clearance um is below the [format %g $clearance_min] um of [lieflip::ring_clearance_rule $kind]"
     }
     if {$fill ni {0 1}} {
         error "$caller: fill must be 0 or 1, not \"$fill\""
+    }
+    set enclosure [lieflip::rules::get mv_nwell_over_ntap]
+    set hole [expr {min($x2 - $x1, $y2 - $y1) + 2 * ($clearance - $enclosure)}]
+    set hole_min [lieflip::rules::get hv_nwell_space]
+    if {$kind eq "n" && !$fill && $hole < $hole_min - 1e-9} {
+        error "$caller: the open n-well ring would leave a hole of [format %g $hole] um, below the [format %g $hole_min] um well spacing of [lieflip::rules::name hv_nwell_space]; fill it or widen the box"
     }
     if {$name eq ""} {
         set name [string map {. p - m} "lieflip_ring_${kind}_[join [lmap value $box {format %g $value}] _]"]
@@ -116,7 +127,6 @@ proc lieflip::guard_ring {caller kind arguments} {
 
     # draw the n-well under the ring
     if {$kind eq "n"} {
-        set enclosure [lieflip::rules::get mv_nwell_over_ntap]
         set wx1 [expr {$ox1 - $enclosure}]
         set wy1 [expr {$oy1 - $enclosure}]
         set wx2 [expr {$ox2 + $enclosure}]

@@ -9,7 +9,9 @@ if {[info commands clock] eq "" && [info commands orig_clock] ne ""} {
 }
 
 # run every test file in this interpreter, so that Magic's commands are at hand
-tcltest::configure -testdir [file join $root tests] -singleproc 1 -verbose {start pass error}
+file mkdir [file join $root build tests]
+tcltest::configure -testdir [file join $root tests] -tmpdir [file join $root build tests] \
+    -singleproc 1 -verbose {start pass error}
 if {[info exists env(LIEFLIP_TESTS)]} {
     tcltest::configure -file $env(LIEFLIP_TESTS)
 }
