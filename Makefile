@@ -24,9 +24,9 @@ build/gds/%.gds: cells/%.tcl $(LIBRARY)
 test: layouts
 	$(MAGIC) tests/all.tcl </dev/null
 
-# hold the power switch straps to their rated current
+# hold the power switch straps of every cell to their rated current
 straps: layouts
-	tclsh checks/straps.tcl $(sort $(wildcard build/mag/lieflip_psw_*.mag))
+	tclsh checks/straps.tcl $(CELLS:%=build/mag/%.mag)
 
 # sign off every configuration, each one whole
 signoff: layouts

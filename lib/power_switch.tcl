@@ -25,6 +25,8 @@ proc lieflip::gate_side_gap {} {
 }
 
 # widest finger whose middle stays within the latch-up distance of a body tie
+#
+# The reach keeps 0.5 um in hand below the rule.
 proc lieflip::finger_max {} {
     set reach [expr {[lieflip::rules::get latchup_tap_distance] - [lieflip::gate_side_gap] - 0.5}]
     return [lieflip::to_grid [expr {2.0 * $reach}]]
@@ -61,7 +63,10 @@ proc lieflip::power_switch {args} {
         error "$caller: straps must be metal2 or {metal2 metal3}, not \"$straps\""
     }
     if {$name eq ""} {
-        set name [string map {. p} "lieflip_psw_[string index $type 0]_w${width}_f${finger}_l${length}"]
+        set name [string map {. p} "lieflip_psw_[string index $type 0]_w${width}_f${finger}_l${length}_i${current}"]
+        if {"metal3" in $straps} {
+            append name _m3
+        }
     }
 
     # size the finger columns and the straps for the rated current

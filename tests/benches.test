@@ -30,11 +30,11 @@ proc deck_current_ma {deck name} {
 }
 
 test benches-1.1 {the drop bench forces the NMOS switch's rated current} -body {
-    expr {[deck_current_ma switch_drop.sp rated_n] == [built_property lieflip_psw_n_w40_f5_l0p5 lieflip_rated_current_ma]}
+    expr {[deck_current_ma switch_drop.sp rated_n] == [built_property lieflip_psw_n_w40_f5_l0p5_i3 lieflip_rated_current_ma]}
 } -result 1
 
 test benches-1.2 {the drop bench forces the PMOS switch's rated current} -body {
-    expr {[deck_current_ma switch_drop.sp rated_p] == [built_property lieflip_psw_p_w80_f10_l0p5 lieflip_rated_current_ma]}
+    expr {[deck_current_ma switch_drop.sp rated_p] == [built_property lieflip_psw_p_w80_f10_l0p5_i2_m3 lieflip_rated_current_ma]}
 } -result 1
 
 test benches-2.1 {a parameter that the deck does not set is an error} -body {

@@ -274,7 +274,7 @@ tcltest::test straps-6.1 {the built NMOS switch passes with its hand-calculated 
     straps_test::require_built switch_n_test
     set width [format %.3f [expr {ceil(3 / 0.65 / 0.005) * 0.005}]]
     set capacity [format %.3f [expr {$width * 0.65}]]
-    set cell lieflip_psw_n_w40_f5_l0p5
+    set cell lieflip_psw_n_w40_f5_l0p5_i3
     lassign [straps_test::run [file join $straps_test::built switch_n_test.mag]] status output
     list $status $width $capacity [straps_test::field $output $cell S width] \
         [straps_test::field $output $cell S capacity] \
@@ -285,7 +285,7 @@ tcltest::test straps-6.1 {the built NMOS switch passes with its hand-calculated 
 # to 0.935 um on both layers, which carries 0.935 um x 2.15 mA/um = 2.01025 mA
 tcltest::test straps-6.2 {the built PMOS switch with stacked straps passes} -body {
     straps_test::require_built switch_p_test
-    set cell lieflip_psw_p_w80_f10_l0p5
+    set cell lieflip_psw_p_w80_f10_l0p5_i2_m3
     lassign [straps_test::run [file join $straps_test::built switch_p_test.mag]] status output
     list $status [straps_test::field $output $cell S width] [straps_test::field $output $cell S capacity] \
         [straps_test::field $output $cell D width] [straps_test::final $output]
