@@ -8,20 +8,17 @@ proc lieflip::nwell_ring {args} {
     return [lieflip::guard_ring lieflip::nwell_ring n $args]
 }
 
-# rule behind the smallest clearance
-proc lieflip::ring_clearance_rule {kind} {
-    return [lieflip::rules::name [expr {$kind eq "p" ? "mv_ptap_to_nwell" : "mv_nwell_over_ntap"}]]
-}
-
-# smallest clearance from the box to the ring's tap
+# rule that sets the smallest clearance from the box to the ring's tap
 #
 # A p-tap ring keeps the n-well spacing of a p-tap, which also covers n-diffusion and
 # other taps. An n-tap ring needs room for its own n-well around the tap.
+proc lieflip::ring_clearance_key {kind} {
+    return [expr {$kind eq "p" ? "mv_ptap_to_nwell" : "mv_nwell_over_ntap"}]
+}
+
+# smallest clearance from the box to the ring's tap
 proc lieflip::ring_clearance_min {kind} {
-    if {$kind eq "p"} {
-        return [lieflip::rules::get mv_ptap_to_nwell]
-    }
-    return [lieflip::rules::get mv_nwell_over_ntap]
+    return [lieflip::rules::get [lieflip::ring_clearance_key $kind]]
 }
 
 proc lieflip::guard_ring {caller kind arguments} {
@@ -60,7 +57,7 @@ proc lieflip::guard_ring {caller kind arguments} {
     }
     set clearance_min [lieflip::ring_clearance_min $kind]
     if {$clearance < $clearance_min - 1e-9} {
-        error "$caller: clearance $clearance um is below the [format %g $clearance_min] um of [lieflip::ring_clearance_rule $kind]"
+        error "$caller: clearance $clearance um is below the [format %g $clearance_min] um of [lieflip::rules::name [lieflip::ring_clearance_key $kind]]"
     }
     if {$fill ni {0 1}} {
         error "$caller: fill must be 0 or 1, not \"$fill\""
