@@ -7,7 +7,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 CONFIGS := primitives bridge monitor
 LIBRARY := $(wildcard lib/*.tcl) scripts/build_cell.tcl
 
-.PHONY: all layouts test straps signoff check clean
+.PHONY: all layouts test straps rings signoff check pictures characterise clean
 
 all: layouts
 
@@ -28,6 +28,10 @@ test: layouts
 straps: layouts
 	tclsh checks/straps.tcl $(CELLS:%=build/mag/%.mag)
 
+# require a guard ring of the right kind around every gate of every cell
+rings: layouts
+	LIEFLIP_RING_CELLS="$(CELLS)" LIEFLIP_RING_PATH=build/mag $(MAGIC) checks/rings.tcl </dev/null
+
 # sign off every configuration, each one whole
 signoff: layouts
 	@status=0; for config in $(CONFIGS); do \
@@ -36,7 +40,20 @@ signoff: layouts
 
 # run the tests and every sign-off, and fail when any of them fails
 check: layouts
-	$(MAKE) --no-print-directory -k -j1 test straps signoff
+	$(MAKE) --no-print-directory -k -j1 test straps rings signoff
+
+# characterise the matched pair's threshold mismatch, outside CI
+characterise: layouts
+	signoff sim -j 1 --out build/characterise/layout signoff/pair_mismatch.toml pair_offset
+	signoff sim -j 1 --out build/characterise/schematic --schematic signoff/pair_mismatch.toml pair_offset
+
+# render the layout pictures of the user guide
+pictures: layouts
+	@mkdir -p doc/images
+	for cell in $(CELLS); do \
+		klayout -zz -rd gds_in=build/gds/$$cell.gds -rd png_out=doc/images/$$cell.png \
+			-rd width=800 -r scripts/render_layout.py || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,7 +1,10 @@
-# Bare n-well ring test instance
+# PMOS in an n-well ring test instance
 
-lassign [lieflip::nwell_ring -box {0 0 4 3}] ring ports
+lassign [lieflip::mirror -type pfet_g5v0d10v5 -width 1 -length 0.5 -ratio 1] mirror ports
+set ring_ports [lieflip::place_in_ring $mirror n ring_n_test]
 
-lieflip::new_cell ring_n_test
-lieflip::place $ring ring 0 0
-lieflip::pin VNW [dict get $ports VNW]
+# label the ports, the body only on the ring
+foreach name {IN OUT S} {
+    lieflip::pin $name [dict get $ports $name]
+}
+lieflip::pin VNW [dict get $ring_ports VNW]

@@ -1,3 +1,7 @@
-* Bare p-tap ring test instance
-.subckt ring_p_test VSUB
+* NMOS in a p-tap ring test instance
+.subckt ring_p_test IN OUT S VSUB
+XI1 S IN IN VSUB sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5
+XI2 IN IN S VSUB sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5
+XO1 S IN OUT VSUB sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5
+XO2 OUT IN S VSUB sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5
 .ends

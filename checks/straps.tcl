@@ -2,6 +2,8 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root lib rules.tcl]
+source [file join $root checks pieces.tcl]
+source [file join $root checks mag.tcl]
 
 namespace eval straps {
     variable planes [dict create \
@@ -40,88 +42,9 @@ proc straps::figure {value} {
 }
 
 # read a .mag file into a dictionary
-#
-# Every line must be understood: a line that is skipped could hold the paint or the
-# property that decides the check.
 proc straps::read_cell {path} {
-    if {![file exists $path]} {
-        straps::refuse "$path: no such file"
-    }
-    if {[catch {open $path r} channel]} {
-        straps::refuse "$path: cannot be read: $channel"
-    }
-    set text [read $channel]
-    close $channel
-
-    set cell [dict create name [file rootname [file tail $path]] path $path unit 0.01 \
-        labels {} properties [dict create] uses {}]
-    set paint [dict create]
-    set section ""
-    set number 0
-    set ended 0
-    set integer {(-?[0-9]+)}
-    foreach line [split $text \n] {
-        incr number
-        set line [string trimright $line \r]
-        set where "$path line $number"
-
-        # check the header
-        if {$number == 1} {
-            if {$line ne "magic"} {
-                straps::refuse "$where: \"$line\" is not the magic header, so this is not a .mag file"
-            }
-            continue
-        }
-
-        # sort the line by kind
-        if {[regexp {^<< ([a-z_0-9]+) >>$} $line -> section]} {
-            if {$section eq "end"} {
-                set ended 1
-                break
-            }
-        } elseif {[regexp "^rect $integer $integer $integer $integer\$" $line -> x1 y1 x2 y2]} {
-            if {$section in {"" labels properties}} {
-                straps::refuse "$where: rectangle outside a paint section: \"$line\""
-            }
-            if {$x1 >= $x2 || $y1 >= $y2} {
-                straps::refuse "$where: empty or inverted rectangle: \"$line\""
-            }
-            dict lappend paint $section [list $x1 $y1 $x2 $y2]
-        } elseif {[regexp "^rlabel (\\S+)(?: s)? $integer $integer $integer $integer $integer (.+)\$" \
-                $line -> layer x1 y1 x2 y2 position label] ||
-            [regexp "^flabel (\\S+)(?: s)? $integer $integer $integer $integer $integer \\S+ $integer $integer $integer $integer (.+)\$" \
-                $line -> layer x1 y1 x2 y2 position size rotation x_offset y_offset label]} {
-            if {$section ne "labels"} {
-                straps::refuse "$where: label outside the labels section: \"$line\""
-            }
-            dict lappend cell labels [list $label $layer $x1 $y1 $x2 $y2]
-        } elseif {[regexp {^string (\S+)(?: (.*))?$} $line -> key value]} {
-            if {$section ne "properties"} {
-                straps::refuse "$where: property outside the properties section: \"$line\""
-            }
-            dict set cell properties $key $value
-        } elseif {[regexp {^use (\S+) [ *](\S+)(?: (\S+))?$} $line -> subcell instance]} {
-            dict lappend cell uses $subcell
-        } elseif {[regexp {^magscale ([0-9]+) ([0-9]+)$} $line -> numerator denominator]} {
-            if {$numerator == 0 || $denominator == 0} {
-                straps::refuse "$where: scale of zero: \"$line\""
-            }
-            dict set cell unit [expr {0.01 * $numerator / $denominator}]
-        } elseif {[regexp {^tech \S+$} $line] ||
-            [regexp {^timestamp [0-9]+$} $line] ||
-            [regexp "^transform $integer $integer $integer $integer $integer $integer\$" $line] ||
-            [regexp "^box $integer $integer $integer $integer\$" $line] ||
-            [regexp "^array $integer $integer $integer $integer $integer $integer\$" $line] ||
-            [regexp {^port [0-9]+( \S+)*$} $line]} {
-            continue
-        } else {
-            straps::refuse "$where: cannot read \"$line\""
-        }
-    }
-    if {!$ended} {
-        straps::refuse "$path: the file ends before << end >>, so it may be cut short"
-    }
-    dict set cell paint $paint
+    set cell [mag::read $path $path STRAPS]
+    dict set cell uses [lmap use [dict get $cell uses] {lindex $use 0}]
     return $cell
 }
 
@@ -137,48 +60,6 @@ proc straps::plane_rects {cell metal} {
         }
     }
     return $rects
-}
-
-# find a union-find root
-proc straps::root {forest_name i} {
-    upvar 1 $forest_name forest
-    while {$forest($i) != $i} {
-        set forest($i) $forest($forest($i))
-        set i $forest($i)
-    }
-    return $i
-}
-
-# group the rectangles of a plane into connected pieces
-#
-# Rectangles that meet only at a corner stay apart, as they do in Magic.
-proc straps::pieces {rects} {
-    set count [llength $rects]
-    for {set i 0} {$i < $count} {incr i} {
-        set forest($i) $i
-    }
-    set order [lsort -indices -integer -index 0 $rects]
-    for {set k 0} {$k < $count} {incr k} {
-        set i [lindex $order $k]
-        lassign [lindex $rects $i] ax1 ay1 ax2 ay2
-        for {set m [expr {$k + 1}]} {$m < $count} {incr m} {
-            set j [lindex $order $m]
-            lassign [lindex $rects $j] bx1 by1 bx2 by2
-            if {$bx1 > $ax2} {
-                break
-            }
-            set overlap_x [expr {min($ax2, $bx2) - $bx1}]
-            set overlap_y [expr {min($ay2, $by2) - max($ay1, $by1)}]
-            if {$overlap_y >= 0 && ($overlap_x > 0 || $overlap_y > 0)} {
-                set forest([straps::root forest $i]) [straps::root forest $j]
-            }
-        }
-    }
-    set roots {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend roots [straps::root forest $i]
-    }
-    return $roots
 }
 
 # find the piece under a port label
@@ -277,23 +158,11 @@ proc straps::cross_section {rects axis} {
     return [list $width $axis $from $to]
 }
 
-# bounding box
-proc straps::bounds {rects} {
-    lassign [lindex $rects 0] x1 y1 x2 y2
-    foreach rect $rects {
-        set x1 [expr {min($x1, [lindex $rect 0])}]
-        set y1 [expr {min($y1, [lindex $rect 1])}]
-        set x2 [expr {max($x2, [lindex $rect 2])}]
-        set y2 [expr {max($y2, [lindex $rect 3])}]
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
 # narrowest cross-section across the long axis of a piece
 #
 # A square piece has no long axis, so both cuts are taken and the smaller one counts.
 proc straps::narrowest {rects} {
-    lassign [straps::bounds $rects] x1 y1 x2 y2
+    lassign [pieces::bounds $rects] x1 y1 x2 y2
     set length_x [expr {$x2 - $x1}]
     set length_y [expr {$y2 - $y1}]
     if {$length_x > $length_y} {
@@ -374,7 +243,7 @@ proc straps::check_switch {cell} {
     # group each plane into pieces
     foreach metal [lsort -unique [list metal1 {*}$layers]] {
         set rects [straps::plane_rects $cell $metal]
-        dict set cell planes $metal [dict create rects $rects roots [straps::pieces $rects]]
+        dict set cell planes $metal [dict create rects $rects roots [pieces::roots $rects]]
     }
 
     # find both straps
@@ -433,7 +302,7 @@ proc straps::check_switch {cell} {
     set listed {}
     dict for {piece ports} $columns {
         set rects [straps::piece_rects $cell metal1 $piece]
-        lappend listed [list [straps::bounds $rects] [join [dict keys $ports] /] $rects]
+        lappend listed [list [pieces::bounds $rects] [join [dict keys $ports] /] $rects]
     }
     set numbers [dict create S 0 D 0]
     foreach column [lsort -index 0 -command straps::left_first $listed] {
@@ -493,11 +362,11 @@ proc straps::check_file {path user} {
         straps::say "checking $path, used in $user"
     }
 
-    # check a power switch
+    # check a power switch or a diode-connected device
     if {[catch {
         set cell [straps::read_cell $path]
         if {[dict exists $cell properties lieflip_proc] &&
-            [dict get $cell properties lieflip_proc] eq "power_switch"} {
+            [dict get $cell properties lieflip_proc] in {power_switch diode_mos}} {
             straps::check_switch $cell
         }
     } message options]} {

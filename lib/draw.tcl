@@ -1,6 +1,8 @@
 # Drawing helpers for the lieflip procs
 
-namespace eval lieflip {}
+namespace eval lieflip {
+    variable gate_bar_height 0.33
+}
 
 # round a length to the manufacturing grid
 proc lieflip::to_grid {value} {
@@ -146,6 +148,24 @@ proc lieflip::require_rule {caller what value key} {
     if {$value < $limit - 1e-9} {
         error "$caller: $what $value um is below the [format %g $limit] um of [lieflip::rules::name $key]"
     }
+}
+
+# draw a contacted poly gate bar from x = 0 with a metal1 pad on its left end
+#
+# Returns the contact row's bottom and top and the pad.
+proc lieflip::gate_bar {bar right} {
+    variable gate_bar_height
+    set contact [lieflip::rules::get licon_size]
+    set end [lieflip::rules::get poly_over_licon_end]
+    lieflip::paint_um poly 0 $bar $right [expr {$bar + $gate_bar_height}]
+    set pc_bottom [expr {$bar + $end}]
+    set pc_top [expr {$pc_bottom + $contact}]
+    lieflip::paint_um pc $end $pc_bottom [expr {$right - $end}] $pc_top
+    lieflip::paint_um locali 0 $pc_bottom $right $pc_top
+    lieflip::paint_um mcon 0.075 $pc_bottom 0.245 $pc_top
+    set pad [list 0 [expr {$bar + 0.005}] 0.32 [expr {$bar + 0.325}]]
+    lieflip::paint_um metal1 {*}$pad
+    return [list $pc_bottom $pc_top $pad]
 }
 
 # bounding box of a cell in um

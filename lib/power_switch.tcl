@@ -37,6 +37,31 @@ proc lieflip::power_switch {args} {
     set options [lieflip::parse_options $caller \
         {type "" width "" finger "" length "" current "" straps metal2 name "" kit sky130A} \
         $args {type width finger length current}]
+    return [lieflip::switch_cell $caller $options 0]
+}
+
+proc lieflip::diode_mos {args} {
+    set caller lieflip::diode_mos
+    set options [lieflip::parse_options $caller \
+        {type "" width "" fingers "" length "" current "" straps metal2 name "" kit sky130A} \
+        $args {type width fingers length current}]
+    set fingers [dict get $options fingers]
+    if {![string is integer -strict $fingers] || $fingers < 1} {
+        error "$caller: fingers must be a whole number of 1 or more, not \"$fingers\""
+    }
+    set width [dict get $options width]
+    lieflip::require_length $caller "total width" $width
+    set finger [expr {double($width) / $fingers}]
+    if {![lieflip::on_grid $finger]} {
+        error "$caller: total width $width um gives [format %g $finger] um fingers, which are off the $lieflip::rules::grid um grid"
+    }
+    dict set options finger [format %g [lieflip::to_grid $finger]]
+    dict unset options fingers
+    return [lieflip::switch_cell $caller $options 1]
+}
+
+# draw a power switch, or with diode set a diode-connected device
+proc lieflip::switch_cell {caller options diode} {
     dict with options {}
 
     # check the parameters
@@ -62,7 +87,9 @@ proc lieflip::power_switch {args} {
     if {$straps ni {metal2 {metal2 metal3}}} {
         error "$caller: straps must be metal2 or {metal2 metal3}, not \"$straps\""
     }
-    if {$name eq ""} {
+    if {$name eq "" && $diode} {
+        set name [string map {. p} "lieflip_dmos_[string index $type 0]_w${width}_n${fingers}_l${length}_i${current}"]
+    } elseif {$name eq ""} {
         set name [string map {. p} "lieflip_psw_[string index $type 0]_w${width}_f${finger}_l${length}_i${current}"]
         if {"metal3" in $straps} {
             append name _m3
@@ -110,13 +137,15 @@ proc lieflip::power_switch {args} {
     set diff_right [expr {$last + $half_contact + 0.06}]
     set gate_right [expr {$last - $source_drain / 2.0}]
     set bar_right $gate_right
+    if {$diode} {
+        set bar_right [expr {max($bar_right, [lindex $columns 1] + $half_contact + 0.08)}]
+    }
     set tie_right [expr {$last + $column_width / 2.0 + $column_space + 0.32}]
 
     # stack the rows from the bottom body tie up
     set tie_height [expr {$contact + 2 * [lieflip::rules::get tap_over_licon_end]}]
     set bottom_tie 0.0
     set bar [expr {$bottom_tie + $tie_height + 0.16}]
-    set bar_height 0.33
     set diff_bottom [expr {$bottom_tie + $tie_height + [lieflip::gate_side_gap]}]
     set diff_top [expr {$diff_bottom + $finger}]
     set top_tie [expr {$diff_top + [lieflip::rules::get mv_ndiff_to_ptap]}]
@@ -133,14 +162,7 @@ proc lieflip::power_switch {args} {
     }
 
     # draw the gate strap and its pad
-    lieflip::paint_um poly 0 $bar $bar_right [expr {$bar + $bar_height}]
-    set pc_bottom [expr {$bar + 0.08}]
-    set pc_top [expr {$pc_bottom + $contact}]
-    lieflip::paint_um pc 0.08 $pc_bottom [expr {$bar_right - 0.08}] $pc_top
-    lieflip::paint_um locali 0 $pc_bottom $bar_right $pc_top
-    lieflip::paint_um mcon 0.075 $pc_bottom 0.245 $pc_top
-    set gate_pad [list 0 [expr {$bar + 0.005}] 0.32 [expr {$bar + 0.325}]]
-    lieflip::paint_um metal1 {*}$gate_pad
+    lassign [lieflip::gate_bar $bar $bar_right] pc_bottom pc_top gate_pad
 
     # draw the source and drain columns
     set contact_bottom [expr {$diff_bottom + 0.06}]
@@ -160,8 +182,14 @@ proc lieflip::power_switch {args} {
             lieflip::paint_um metal1 $m1_left [expr {$diff_bottom - $via1_band}] $m1_right $diff_top
             lieflip::paint_um m2c [expr {$m1_left + 0.03}] [expr {$diff_bottom - $via1_band + 0.03}] \
                 [expr {$m1_right - 0.03}] [expr {$diff_bottom - 0.03}]
+        } elseif {$diode && $k == 1} {
+            # join the first drain column to the gate strap
+            lieflip::paint_um metal1 $m1_left $bar $m1_right [expr {$diff_top + $via1_band}]
+            lieflip::paint_um mcon $x1 $pc_bottom $x2 $pc_top
         } else {
             lieflip::paint_um metal1 $m1_left $diff_bottom $m1_right [expr {$diff_top + $via1_band}]
+        }
+        if {$k % 2 == 1} {
             lieflip::paint_um m2c [expr {$m1_left + 0.03}] [expr {$diff_top + 0.03}] \
                 [expr {$m1_right - 0.03}] [expr {$diff_top + $via1_band - 0.03}]
         }
@@ -214,13 +242,16 @@ proc lieflip::power_switch {args} {
         D [list $top_layer {*}$drain_strap] \
         G [list metal1 {*}$gate_pad] \
         B [list metal1 {*}$body_bar]]
+    if {$diode} {
+        dict unset ports G
+    }
     dict for {port place} $ports {
         lieflip::label_um $port {*}$place
         dict set ports $port [list [lindex $place 0] {*}[lmap value [lrange $place 1 end] {lieflip::round_um $value}]]
     }
 
     # record the rating for the strap check
-    property lieflip_proc power_switch
+    property lieflip_proc [string range $caller 9 end]
     property lieflip_rated_current_ma $current
     property lieflip_fingers $fingers
     property lieflip_straps $straps

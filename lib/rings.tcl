@@ -151,3 +151,37 @@ proc lieflip::guard_ring {caller kind arguments} {
     select top cell
     return [list $name $ports]
 }
+
+# place a cell inside a new ring in a new top cell
+#
+# Returns the ring's ports. The ring has the default clearance around the cell's
+# bounding box, shifted by the offset.
+proc lieflip::place_in_ring {cell kind top {offset {0 0}}} {
+    lassign $offset dx dy
+    lassign [lieflip::cell_bbox $cell] x1 y1 x2 y2
+    set box [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    if {$kind eq "p"} {
+        lassign [lieflip::ptap_ring -box $box] ring ports
+    } else {
+        lassign [lieflip::nwell_ring -box $box] ring ports
+    }
+    if {[lsearch -exact [cellname list allcells] $top] < 0} {
+        lieflip::new_cell $top
+    } else {
+        load $top -silent
+    }
+    lieflip::place $cell ${cell}_0 $dx $dy
+    lieflip::place $ring ${ring}_0 0 0
+    return $ports
+}
+
+# move each port of a placed cell by an offset
+proc lieflip::shift_ports {ports offset} {
+    lassign $offset dx dy
+    dict for {name place} $ports {
+        lassign $place layer x1 y1 x2 y2
+        dict set ports $name [list $layer [expr {$x1 + $dx}] [expr {$y1 + $dy}] \
+            [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+    }
+    return $ports
+}

@@ -37,6 +37,14 @@ test benches-1.2 {the drop bench forces the PMOS switch's rated current} -body {
     expr {[deck_current_ma switch_drop.sp rated_p] == [built_property lieflip_psw_p_w80_f10_l0p5_i2_m3 lieflip_rated_current_ma]}
 } -result 1
 
+test benches-1.3 {the diode bench forces the NMOS diode's rated current} -body {
+    expr {[deck_current_ma diode_vf.sp rated] == [built_property lieflip_dmos_n_w20_n4_l0p5_i0p6 lieflip_rated_current_ma]}
+} -result 1
+
+test benches-1.4 {the diode bench forces the PMOS diode's rated current} -body {
+    expr {[deck_current_ma diode_vf.sp rated] == [built_property lieflip_dmos_p_w60_n6_l0p5_i0p6 lieflip_rated_current_ma]}
+} -result 1
+
 test benches-2.1 {a parameter that the deck does not set is an error} -body {
     deck_current_ma switch_drop.sp rated_nokit
 } -returnCodes error -result {switch_drop.sp sets no rated_nokit in mA}

@@ -4,77 +4,12 @@ package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] .. lib lieflip.tcl]
 
-# Helpers
-
-# run a call that must be refused, and fail it if it is accepted or leaves a cell behind
-proc refused {args} {
-    set before [cellname list allcells]
-    set code [catch {uplevel 1 $args} message]
-    set added [lmap cell [cellname list allcells] {
-        if {$cell in $before} continue
-        set cell
-    }]
-    if {$code == 0} {
-        return -code error "accepted, returned: $message"
-    }
-    if {[llength $added]} {
-        return -code error "refused but left [join $added {, }] behind: $message"
-    }
-    return -code error $message
-}
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 # draw a 10 um NMOS switch of two 5 um fingers, with any option replaced
 proc sample_switch {name args} {
     return [lieflip::power_switch -type nfet_g5v0d10v5 -width 10 -finger 5 -length 0.5 \
         -current 1 -name $name {*}$args]
-}
-
-# find each port's label and return its layer and rectangle
-proc port_labels {cell ports} {
-    load $cell -silent
-    set found {}
-    foreach port [lsort [dict keys $ports]] {
-        select clear
-        findlabel $port
-        select area labels
-        if {[lsort -unique [setlabel text]] ne [list $port]} {
-            lappend found $port none
-            continue
-        }
-        lappend found $port [list {*}[lsort -unique [setlabel layer]] {*}[lieflip::box_get]]
-    }
-    select clear
-    return $found
-}
-
-# same ports, sorted by name
-proc sorted_ports {ports} {
-    set sorted {}
-    foreach port [lsort [dict keys $ports]] {
-        lappend sorted $port [dict get $ports $port]
-    }
-    return $sorted
-}
-
-# use the full DRC deck
-drc style drc(full)
-
-# run the full DRC over a cell and describe the first few errors
-proc drc_errors {cell} {
-    load $cell -silent
-    select top cell
-    drc check
-    drc catchup
-    set count [drc listall count total]
-    if {$count eq "0"} {
-        return 0
-    }
-    units microns
-    set reasons {}
-    foreach {reason boxes} [drc listall why] {
-        lappend reasons "$reason ([llength $boxes] areas, first at [lindex $boxes 0])"
-    }
-    return "$count errors: [join [lrange $reasons 0 4] {; }]"
 }
 
 # Power switch gate length

@@ -1,13 +1,18 @@
-# Bare ring netlist tests
+# Ring netlist tests
 
 package require tcltest
 namespace import tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root lib lieflip.tcl]
 
-# extract a built cell and return its ports and device count
-proc extracted {cell} {
+# extract a cell from a folder of .mag files and return its ports and devices
+#
+# Each device is given as its model and its four terminals.
+proc extracted {cell {folder ""}} {
     global root
-    set folder [file join $root build mag]
+    if {$folder eq ""} {
+        set folder [file join $root build mag]
+    }
     if {![file exists [file join $folder $cell.mag]]} {
         error "$cell is not built: no [file join $folder $cell.mag]"
     }
@@ -27,30 +32,67 @@ proc extracted {cell} {
     set lines [split [read $channel] \n]
     close $channel
     set ports ""
-    set devices 0
+    set devices {}
     foreach line $lines {
         if {[regexp "^\\.subckt $cell (.*)\$" $line -> ports]} {
             continue
         }
-        if {[regexp {^[XMRCDQ]} $line]} {
-            incr devices
+        if {[regexp {^X\S+ (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__\S+)} $line -> d g s b model]} {
+            lappend devices [list $model $d $g $s $b]
+        } elseif {[regexp {^[XMRCDQ]} $line]} {
+            lappend devices [list other $line]
         }
     }
     removeDirectory extract_$cell
     return [list ports [string trim $ports] devices $devices]
 }
 
+# draw a bare ring with its pin into a scratch folder
+proc bare_ring {kind cell} {
+    set folder [makeDirectory $cell]
+    set net [expr {$kind eq "p" ? "VSUB" : "VNW"}]
+    if {$kind eq "p"} {
+        lassign [lieflip::ptap_ring -box {0 0 4 3} -name ${cell}_ring] ring ports
+    } else {
+        lassign [lieflip::nwell_ring -box {0 0 4 3} -name ${cell}_ring] ring ports
+    }
+    lieflip::new_cell $cell
+    lieflip::place $ring ring 0 0
+    lieflip::pin $net [dict get $ports $net]
+    set here [pwd]
+    cd $folder
+    writeall force $cell $ring
+    cd $here
+    return $folder
+}
+
+# bodies of the extracted devices
+proc bodies {result} {
+    return [lsort -unique [lmap device [dict get $result devices] {lindex $device 4}]]
+}
+
 test rings-1.1 {bare p-tap ring extracts to its VSUB pin and no device} -body {
-    extracted ring_p_test
-} -result {ports VSUB devices 0}
+    set result [extracted rings_bare_p [bare_ring p rings_bare_p]]
+    list [dict get $result ports] [llength [dict get $result devices]]
+} -result {VSUB 0}
 
 test rings-1.2 {bare n-well ring extracts to its VNW pin and no device} -body {
-    extracted ring_n_test
-} -result {ports VNW devices 0}
+    set result [extracted rings_bare_n [bare_ring n rings_bare_n]]
+    list [dict get $result ports] [llength [dict get $result devices]]
+} -result {VNW 0}
 
 test rings-2.1 {the same extraction finds the devices of a switch in its ring} -body {
-    extracted switch_n_test
-} -result {ports {D G S B} devices 8}
+    set result [extracted switch_n_test]
+    list [dict get $result ports] [llength [dict get $result devices]]
+} -result {{D G S B} 8}
+
+test rings-2.2 {every NMOS in the p-tap ring test instance has the ring as its body} -body {
+    bodies [extracted ring_p_test]
+} -result VSUB
+
+test rings-2.3 {every PMOS in the n-well ring test instance has the ring as its body} -body {
+    bodies [extracted ring_n_test]
+} -result VNW
 
 test rings-3.1 {a cell that was not built is an error} -body {
     extracted ring_nokit_test

@@ -130,7 +130,7 @@ proc straps_test::build_all {cells} {
     }
 }
 
-straps_test::build_all {switch_n_test switch_p_test}
+straps_test::build_all {switch_n_test switch_p_test diode_test}
 
 # metal2 strap at its limit, 0.65 mA / 0.65 mA/um = 1.000 um
 tcltest::test straps-1.1 {a metal2 strap exactly at its limit passes} -body {
@@ -290,5 +290,32 @@ tcltest::test straps-6.2 {the built PMOS switch with stacked straps passes} -bod
     list $status [straps_test::field $output $cell S width] [straps_test::field $output $cell S capacity] \
         [straps_test::field $output $cell D width] [straps_test::final $output]
 } -result {0 0.935+0.935 2.01025 0.935+0.935 {straps: PASS}}
+
+# the metal2 strap cases again, recorded as diode-connected devices
+tcltest::test straps-7.1 {a diode strap one grid step below its limit fails} -body {
+    lassign [straps_test::run [straps_test::case diode_below_limit]] status output
+    list $status [straps_test::field $output diode_below_limit S width] \
+        [straps_test::verdict $output diode_below_limit S] [straps_test::final $output]
+} -result {1 0.995 fail {straps: FAIL (1 of 5 results fail)}}
+
+tcltest::test straps-7.2 {a diode strap exactly at its limit passes} -body {
+    lassign [straps_test::run [straps_test::case diode_at_limit]] status output
+    list $status [straps_test::field $output diode_at_limit S width] \
+        [straps_test::verdict $output diode_at_limit S] [straps_test::final $output]
+} -result {0 1.000 pass {straps: PASS}}
+
+# D strap of each diode by hand: 0.6 mA / 0.65 mA/um = 0.923 um, rounded up to the
+# 0.005 um grid gives 0.925 um, which carries 0.925 um x 0.65 mA/um = 0.60125 mA
+tcltest::test straps-7.3 {both built diodes pass with their hand-calculated D straps} -body {
+    straps_test::require_built diode_test
+    set width [format %.3f [expr {ceil(0.6 / 0.65 / 0.005) * 0.005}]]
+    lassign [straps_test::run [file join $straps_test::built diode_test.mag]] status output
+    set found {}
+    foreach cell {lieflip_dmos_n_w20_n4_l0p5_i0p6 lieflip_dmos_p_w60_n6_l0p5_i0p6} fingers {4 6} {
+        lappend found [straps_test::field $output $cell D width] [straps_test::field $output $cell D capacity] \
+            [regexp "$cell columns [expr {$fingers + 1}] for $fingers fingers pass" $output]
+    }
+    list $status $width {*}$found [straps_test::final $output]
+} -result {0 0.925 0.925 0.60125 1 0.925 0.60125 1 {straps: PASS}}
 
 tcltest::cleanupTests

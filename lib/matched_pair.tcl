@@ -1,0 +1,47 @@
+# Common-centroid matched pair
+
+# gate and column nets of a pair row
+#
+# The units of two fingers around one drain are ordered ABBA, and a dummy stands at
+# both ends.
+proc lieflip::pair_order {fingers} {
+    set gates [list ""]
+    set columns [list S S]
+    for {set unit 0} {$unit < $fingers} {incr unit} {
+        set device [expr {$unit % 4 == 0 || $unit % 4 == 3 ? "A" : "B"}]
+        lappend gates G$device G$device
+        lappend columns D$device S
+    }
+    lappend gates ""
+    lappend columns S
+    return [list $gates $columns]
+}
+
+proc lieflip::matched_pair {args} {
+    set caller lieflip::matched_pair
+    set options [lieflip::parse_options $caller \
+        {type "" width "" length "" fingers "" name "" kit sky130A} \
+        $args {type width length fingers}]
+    dict with options {}
+
+    # check the parameters
+    lieflip::require_kit $kit $caller
+    set type [lieflip::device_type $caller $type]
+    lieflip::require_length $caller "device width" $width
+    lieflip::require_length $caller "gate length" $length
+    lieflip::require_rule $caller "gate length" $length gate_length_min
+    if {![string is integer -strict $fingers] || $fingers < 4 || $fingers % 4} {
+        error "$caller: fingers per device must be a whole multiple of 4, not \"$fingers\", so that the ABBA units of two fingers share one centroid"
+    }
+    set finger [lieflip::row_finger $caller "device width" $width $fingers]
+    if {$name eq ""} {
+        set name [string map {. p} "lieflip_pair_[string index $type 0]_w${width}_l${length}_n${fingers}"]
+    }
+
+    lassign [lieflip::pair_order $fingers] gates columns
+    lieflip::new_cell $name
+    set ports [lieflip::draw_row $type $finger $length $gates $columns GA GB DA DB S]
+    set ports [lieflip::finish_row matched_pair $ports]
+    property lieflip_fingers $fingers
+    return [list $name $ports]
+}

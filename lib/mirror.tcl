@@ -1,0 +1,47 @@
+# Two-transistor current mirror
+
+# gate and column nets of a mirror row
+#
+# The input unit of two fingers stands in the middle of the output units, half a unit
+# left of centre for an odd ratio, and a dummy stands at both ends.
+proc lieflip::mirror_order {ratio} {
+    set input [expr {$ratio / 2}]
+    set gates [list ""]
+    set columns [list S S]
+    for {set unit 0} {$unit <= $ratio} {incr unit} {
+        lappend gates IN IN
+        lappend columns [expr {$unit == $input ? "IN" : "OUT"}] S
+    }
+    lappend gates ""
+    lappend columns S
+    return [list $gates $columns]
+}
+
+proc lieflip::mirror {args} {
+    set caller lieflip::mirror
+    set options [lieflip::parse_options $caller \
+        {type "" width "" length "" ratio "" name "" kit sky130A} \
+        $args {type width length ratio}]
+    dict with options {}
+
+    # check the parameters
+    lieflip::require_kit $kit $caller
+    set type [lieflip::device_type $caller $type]
+    lieflip::require_length $caller "unit width" $width
+    lieflip::require_length $caller "gate length" $length
+    lieflip::require_rule $caller "gate length" $length gate_length_min
+    if {![string is integer -strict $ratio] || $ratio < 1 || $ratio > 64} {
+        error "$caller: ratio must be a whole number from 1 to 64, not \"$ratio\""
+    }
+    set finger [lieflip::row_finger $caller "unit width" $width 2]
+    if {$name eq ""} {
+        set name [string map {. p} "lieflip_mirror_[string index $type 0]_w${width}_l${length}_r${ratio}"]
+    }
+
+    lassign [lieflip::mirror_order $ratio] gates columns
+    lieflip::new_cell $name
+    set ports [lieflip::draw_row $type $finger $length $gates $columns "" IN OUT "" S]
+    set ports [lieflip::finish_row mirror $ports]
+    property lieflip_ratio $ratio
+    return [list $name $ports]
+}

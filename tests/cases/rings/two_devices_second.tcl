@@ -1,0 +1,11 @@
+# ringed NMOS drawn first, unringed NMOS second
+
+lassign [lieflip::ptap_ring -box {2 1 6 3}] ring
+
+lieflip::new_cell two_devices_second
+lieflip::paint_um mvndiff 3 1.5 5 2.5
+lieflip::paint_um poly 3.75 1.2 4.25 2.8
+lieflip::place $ring ring 0 0
+
+lieflip::paint_um mvndiff 10 1.5 12 2.5
+lieflip::paint_um poly 10.75 1.2 11.25 2.8
