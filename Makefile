@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := $(basename $(notdir $(wildcard cells/*.tcl)))
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
-CONFIGS := primitives bridge monitor
+CONFIGS := primitives bridge bridge_schematic monitor monitor_schematic
 LIBRARY := $(wildcard lib/*.tcl) scripts/build_cell.tcl
 
 .PHONY: all layouts test straps rings signoff check pictures characterise clean

@@ -288,11 +288,28 @@ proc straps::check_switch {cell} {
         }
     }
     set columns [dict create]
+    set column_vias [dict create]
     foreach port {S D} {
         foreach rect [straps::piece_rects $cell metal2 [dict get $strap_piece $port metal2]] {
             if {[lindex $rect 4] eq "via1"} {
-                dict set columns [dict get $metal1_roots [lrange $rect 0 3]] $port 1
+                set root [dict get $metal1_roots [lrange $rect 0 3]]
+                dict set columns $root $port 1
+                dict lappend column_vias $root [lrange $rect 0 3]
             }
+        }
+    }
+
+    # hold the via2 band of each stacked strap to the whole rated current
+    if {"metal3" in $layers} {
+        foreach port {S D} {
+            set band {}
+            set metal3 [straps::piece_rects $cell metal3 [dict get $strap_piece $port metal3]]
+            foreach rect [straps::piece_rects $cell metal2 [dict get $strap_piece $port metal2]] {
+                if {[lindex $rect 4] eq "via2" && [lsearch -exact $metal3 $rect] >= 0} {
+                    lappend band [lrange $rect 0 3]
+                }
+            }
+            straps::via_verdict $cell "$name via $port" via2 $band $current
         }
     }
 
@@ -302,11 +319,11 @@ proc straps::check_switch {cell} {
     set listed {}
     dict for {piece ports} $columns {
         set rects [straps::piece_rects $cell metal1 $piece]
-        lappend listed [list [pieces::bounds $rects] [join [dict keys $ports] /] $rects]
+        lappend listed [list [pieces::bounds $rects] [join [dict keys $ports] /] $rects $piece]
     }
     set numbers [dict create S 0 D 0]
     foreach column [lsort -index 0 -command straps::left_first $listed] {
-        lassign $column bounds port rects
+        lassign $column bounds port rects piece
         lassign $bounds x1 y1 x2 y2
         set section [straps::narrowest $rects]
         set across [expr {[lindex $section 1] eq "x" ? "y" : "x"}]
@@ -322,6 +339,8 @@ proc straps::check_switch {cell} {
         straps::verdict "$name column $port[dict get $numbers $port] $at metal1 width $width um\
             capacity [straps::figure $capacity] mA required [straps::figure $column_current] mA" \
             [straps::carries $capacity $column_current] ", narrowest at [straps::place $cell $section]"
+        straps::via_verdict $cell "$name via $port[dict get $numbers $port]" via1 \
+            [dict get $column_vias $piece] $column_current
     }
 
     # Count the columns as well. Each is rated for two fingers, which holds only while
@@ -329,6 +348,23 @@ proc straps::check_switch {cell} {
     set needed [expr {$fingers + 1}]
     straps::verdict "$name columns [dict size $columns] for $fingers [straps::plural $fingers finger]" \
         [expr {[dict size $columns] == $needed}] ", $needed columns must join the straps"
+}
+
+# hold the cuts of a via array to a current
+#
+# The cuts of each contact area are counted as Magic places them in the GDS.
+proc straps::via_verdict {cell text layer rects current} {
+    set cuts 0
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set across [lieflip::rules::cuts $layer [straps::um $cell [expr {$x2 - $x1}]]]
+        set along [lieflip::rules::cuts $layer [straps::um $cell [expr {$y2 - $y1}]]]
+        incr cuts [expr {$across * $along}]
+    }
+    set capacity [expr {$cuts * [lieflip::rules::via_current $layer]}]
+    straps::verdict "$text $layer cuts $cuts capacity [straps::figure $capacity] mA\
+        required [straps::figure $current] mA" [straps::carries $capacity $current] \
+        [expr {$cuts == 0 ? ", no $layer joins it to the strap" : ""}]
 }
 
 # plural of a noun

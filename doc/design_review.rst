@@ -1,20 +1,20 @@
 Design review
 =============
 
-The plan of the bias-flip bridge was reviewed twice before any of the bridge was
-designed. Each review worked concrete cases through the plan at the worst corner,
-with the real loads, parasitics and start-up conditions, and reported only faults
-that it could show with a failing case. The first review led to the changes
-listed as R1 to R10. The second review found cases 1 to 5 in the plan as amended,
-and each of them holds against it when worked through by hand. No case of either
-review has been simulated in this project yet, because the bridge, its benches and
-its limiter do not exist.
+The plan of the bias-flip bridge was reviewed three times before any of the bridge
+was designed. The first review led to the changes listed as R1 to R10. The second
+read the plan with its VRECT limiter and found S1 to S5, after which the limiter
+became a shunt clamp and the MDDE sensing rule changed. The third read the clamp
+and the new sensing rules and found F1 to F5. The reviews worked cases by hand and
+with short probes on the kit's models, as the plan's design review describes. No
+case has been simulated in this project yet, because the bridge and its benches do
+not exist.
 
-Every finding keeps the test or run in its last column. Where that test belongs to
-a part that is not built yet, the entry names the part and says that the test does
-not exist yet. The second review's cases are also rows of ``signoff/bridge.toml``,
-so sign-off runs and prints them, and each stands in ``signoff/pending`` until its
-part is built.
+Every finding keeps the test or run that covers it in its last column. Where that
+test belongs to a part that is not built yet, the entry names the part and says
+that the test does not exist yet. Rows of ``signoff/bridge.rows.toml`` are held
+by both the bridge and its pre-extraction view, so sign-off runs and prints them,
+and each stands in ``signoff/pending`` until its part is built.
 
 First review
 ------------
@@ -72,13 +72,15 @@ First review
        stack set to 5 V at tt moves to about 5.9 V at ss -40 C and to 3.3 to 3.6 V
        at ff 125 C, and its current was booked as reverse charge.
      - major
-     - Flip skipping on a temperature-compensated threshold replaces the clamp,
-       so no power is burnt, and the limiter and the drivers draw from their own
-       pin VRECT_A.
-     - ``operate`` at 200 kohm on ss -40 C and ff 125 C for ``vrect_peak`` and
-       ``oxide_stress``, and ``rl_sweep`` at ff 125 C with the best load and
-       whether skipping was active there. Built with the limiter (release 0.2),
-       and does not exist yet.
+     - The clamp and the drivers draw from their own pin VRECT_A, so no control
+       current is booked as reverse charge. Flip skipping on a
+       temperature-compensated threshold first replaced the clamp, and after S1
+       to S4 a shunt clamp referred to a temperature-compensated reference
+       replaced the skipping. Its threshold must lie between 4.6 and 5.1 V at
+       every corner.
+     - ``clamp_threshold`` (bench ``clamp_dc``) at every corner, ``vrect_peak``
+       from ``operate`` at 200 kohm, and ``rl_sweep`` at ff 125 C with the best
+       load. Built with the clamp (release 0.2), and does not exist yet.
    * - R5
      - The kit's model adds fixed body resistors to every instance, so one wide
        flip switch instance puts about 31 ohm into the flip loop where the
@@ -154,85 +156,175 @@ First review
 Second review
 -------------
 
-Each case was worked through the plan by hand. The suggested fix is one way to
-meet the rule, and the rule is what the part must follow when it is built.
+The second review read the plan with its VRECT limiter, which masked flips. None
+of its cases was simulated. S1 to S4 all come from masking the flip clock, so the
+plan replaced flip skipping with a shunt clamp, and S5 changed the MDDE sensing
+rule.
 
 .. list-table::
    :header-rows: 1
    :widths: 5 32 8 27 28
 
-   * - case
+   * - id
      - failing case
      - severity
-     - rule for the part
-     - row that covers it
-   * - 1
-     - The limiter masks a clock pulse and then unmasks it mid-pulse when the
-       load pulls VRECT below the threshold. Switch B conducts for the rest of
-       the pulse, the inductor current reaches about 50 mA, and the switch opens
-       with it. No junction carries the current into LY, and the 10 kohm damping
-       resistor would need 500 V, so B avalanches. The crossing falls inside a
-       pulse in about 2% of the half cycles in which VRECT decays through the
-       threshold, which a bench of a few cycles will rarely see.
+     - fix in the plan
+     - test or run that covers it
+   * - S1
+     - The limiter unmasks a clock pulse mid-pulse when VRECT falls through its
+       threshold. The switch conducts for the rest of the pulse, about 50 mA
+       builds in the inductor, and the switch opens with no path for it, so its
+       drain avalanches.
      - critical
-     - The limiter decides before each clock edge and holds its decision to the
-       end of the pulse, so that only whole pulses pass. Current interrupted at
-       LX or LY must have a clamp path.
-     - ``limiter_whole_pulse``: the inductor current when a flip switch opens,
-       at most 1 mA, with VRECT crossing the threshold at every point of a pulse
-       (bench ``limiter_edge``). Pending, because the limiter and the bench do
-       not exist yet.
-   * - 2
-     - With VP high and its pair latched, a masked flip sends no clock release,
-       and the latched mains tie Cp to CL. The negative half cycle of Ip moves
-       VP - VN by only 0.955 uC / 1.11 uF = 0.86 V, so it never reverses and the
-       mains never release. About 0.86 uC then flows back out of CL. A clock that
-       stops at 3 V does the same.
+     - Flips are never masked. A shunt clamp on VRECT_A limits VRECT instead.
+     - ``oxide_stress`` from ``operate`` at 10, 20 and 200 kohm with every pulse
+       whole, with the peak LX and LY, and ``start_up_stress`` over a start from
+       0 V and a load step. Built with the bridge benches, and does not exist
+       yet.
+   * - S2
+     - With a flip skipped, the latched pair ties Cp to CL and VP - VN never
+       reverses, so MDDEs that wait for that reversal pass about 0.86 uC
+       backwards. A clock that stops does the same.
      - critical
-     - The MDDEs release from the unmasked clock. Without a clock each element
-       releases when its own current or drain-source voltage reverses, not when
-       VP - VN reverses.
-     - ``reverse_charge_skipped`` over the cycles whose flip was masked, at
-       200 kohm, and ``reverse_charge_no_clock`` after the clock stops at 3 V
-       (bench ``clock_stop``), each at most 1%. Pending, because the MDDE and the
-       benches do not exist yet.
-   * - 3
-     - With a 5.0 V threshold and 200 kohm, a flip allowed at 4.99 V delivers
-       0.72 uC in the next half cycle and lifts VRECT to about 5.65 V, over the
-       5.5 V ceiling. VRECT then falls by only 0.06 V per half cycle, so a short
-       run started near the settled mean can end before any flip is allowed and
-       report its starting value as the peak.
+     - An element releases on its own drain-source reversal and at the flip
+       clock edge, never on the sign of VP - VN alone. No flip is ever skipped.
+     - ``reverse_charge_no_clock``: the reverse charge per cycle after the clock
+       stops at VRECT = 3 V, at most 1% (bench ``clock_stop``). Built with the
+       MDDE and the bench, and does not exist yet.
+   * - S3
+     - One permitted flip lifts VRECT about 0.66 V above the limiter threshold at
+       200 kohm, past the 5.5 V stress limit, and a short run that starts near
+       the settled mean may never see it.
      - major
-     - The highest threshold over the corners lies at least 0.7 V below the
-       5.5 V ceiling. The 200 kohm run starts just below the threshold with a
-       flip due and covers at least one whole limiter period.
-     - ``limiter_threshold`` at most 4.8 V (bench ``limiter_dc``) and
-       ``limiter_period`` at least one whole period at 10, 20 and 200 kohm.
-       Pending, because the limiter and the benches do not exist yet.
-   * - 4
-     - At 20 kohm the flipped bridge delivers about 290 uA at 5 V against the
-       load's 250 uA, so the limiter skips flips at the load where drop, reverse
-       charge and symmetry are held. A single skipped flip leaves the next two
-       flips about 20% of VRECT apart, against 10% allowed, and a figure taken
-       from one cycle passes or fails by where the run ends.
+     - The shunt clamp acts within a fraction of a cycle, so VRECT settles at the
+       clamp threshold, which must lie between 4.6 and 5.1 V at every corner.
+     - ``clamp_threshold`` from 4.6 to 5.1 V (bench ``clamp_dc``), ``vrect_peak``
+       from ``operate`` at 200 kohm, and ``start_up_peak``, whose run passes the
+       clamp's onset from 0 V. Built with the clamp and the benches, and does not
+       exist yet.
+   * - S4
+     - Skipping single flips at 20 kohm leaves the next flips starting away from
+       the rails, about 20% of VRECT apart against 10% allowed, and a one-cycle
+       figure passes or fails by where the run ends.
      - major
-     - The limiter skips whole transducer cycles, so that flips always come in
-       pairs. The asymmetry is the worst over every flipped cycle of at least one
-       whole limiter period.
-     - ``flip_symmetry_worst`` at most 10% of VRECT over every flipped cycle at
-       20 kohm, with ``limiter_period``. Pending, because the limiter and the
-       ``operate`` bench do not exist yet.
-   * - 5
-     - At ss -40 C the control device senses forward bias near 0.9 V, but the
-       cold-start junction across each element conducts the full 600 uA near
-       0.65 V. The control never trips, the main never latches, and the drop is
-       650 mV against 360 mV. Switching the main's well removes neither this
-       clamp nor the deep n-well clamp of the flip switches at about -0.65 V.
+     - No flip is skipped. ``operate`` also prints the worst asymmetry over every
+       whole cycle after the first.
+     - ``flip_symmetry_worst`` at most 10% of VRECT at 20 kohm on every corner.
+       Built with the flip network and ``operate``, and does not exist yet.
+   * - S5
+     - The control device senses forward bias at about 0.9 V at ss -40 C, but the
+       cold-start junction and the flip switch's deep n-well clamp the terminal
+       near 0.65 V, so the main never latches and the drop is about 650 mV.
      - critical
-     - The turn-on sensing trips well below the junction drop at every corner
-       (for example a biased common-gate comparator). The junctions serve start-up
-       only.
-     - ``mdde_sense_margin``: the cold-start junction's drop at 600 uA minus the
-       drop at which the main latches, at least 100 mV at every corner (bench
-       ``mdde_dc``), beside the locked ``mdde_drop`` row. Pending, because the
-       MDDE and the bench do not exist yet.
+     - Each element senses its own drain-source voltage with a comparator that
+       trips at least 100 mV below the drop of every parallel junction at
+       600 uA, at every corner.
+     - ``mdde_sense_margin`` at least 100 mV for each element type at every
+       corner (bench ``mdde_dc``), beside the locked ``mdde_drop`` row. Built with
+       the MDDE design study, and does not exist yet.
+
+Review of the shunt clamp
+-------------------------
+
+The third review read the plan with the shunt clamp and the new MDDE rules. F3, F5
+and the bridge currents of F2 and F4 are hand calculations, and the plan's review
+records the probes behind F1 and F2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - test or run that covers it
+   * - F1
+     - A lower-bound ``operate`` run of five cycles with 80 switch fingers took
+       26 s on one core. The trimmed bridge run still holds about 364 transients,
+       about 79 minutes on two cores against the 30 planned.
+     - major
+     - About 10 s per run including the model load: cycles cut to what each
+       figure needs, settled starts, the fine step only around the flip and its
+       ring, switches in the schematic as one instance with ``m``, and a measured
+       table of run count and time on the extracted netlist early.
+     - The timed table per bench on the extracted netlist, built with the bridge
+       benches, which does not exist yet, and a timed CI run on two cores. The CI
+       run of release 0.1 is timed in the README.
+   * - F2
+     - At ss -40 C the reference needs about 2.2 V to regulate. A comparator that
+       reads VRECT as high below that turns the clamp on, which sinks 185 to
+       320 uA at 2 V, so VRECT stalls near 1.7 V at 10 kohm and 2.1 V at
+       200 kohm, while every bench that starts settled or stops at 1 V passes.
+     - major
+     - The clamp is held off until its reference reports itself valid.
+       ``clamp_dc`` ramps from 0 V, and a ``start_up`` bench runs from 0 V with
+       the clock to settled at 10 and 200 kohm and then steps the load.
+     - ``clamp_early_current`` at most 1 uA below 4.5 V at every corner, and
+       ``start_up_settled`` (at least 4.6 V at 200 kohm), ``start_up_peak`` and
+       ``start_up_stress`` (at most 5.5 V) at ss -40 C and ff 125 C. Built with
+       the clamp and the benches, and does not exist yet.
+   * - F3
+     - The boot node reaches about 10.4 V at VRECT = 5.1 V. A level-shifter NMOS
+       with its gate in the ground domain sees a gate-drain voltage of 10.4 V,
+       against the 5.5 V of the stress row.
+     - major
+     - Every device between the ground and boot domains is cascoded with its gate
+       at VRECT_A, or the clock is coupled through a capacitor, so the driver's
+       bound is BOOT - VRECT_A = VRECT + 2 VD.
+     - ``oxide_stress`` from ``operate`` at 200 kohm with the device named, and a
+       hand-placed probe on the shifter's input device. Built with the drivers,
+       and does not exist yet.
+   * - F4
+     - A release that trips 5 mV on the reverse side passes about 2.4% reverse
+       charge after the clock stops, and a clamp at 5.3 V passes ``vrect_peak``,
+       while no locked row reads those figures.
+     - major
+     - The project's own rows hold the clock-stop reverse charge to 1%, the
+       sense margin to at least 100 mV and the clamp threshold to 4.6 to 5.1 V,
+       in the block's configuration and its pre-extraction view.
+     - The rows ``reverse_charge_no_clock``, ``mdde_sense_margin`` and
+       ``clamp_threshold`` in ``signoff/bridge.rows.toml``, which both views
+       include, and a test patch that moves the release trip 5 mV towards
+       reverse and must fail the clock-stop row. The patch comes with the MDDE
+       and does not exist yet.
+   * - F5
+     - With two release paths, a series diode in one of them is bypassed by the
+       other, so the opened-diode fault cannot catch. With switch B's gate tied
+       to its source no current flows in CLK_B, the Vf1 measure fails and voids
+       the run, and a void run is no catch.
+     - minor
+     - Both releases act through one pull-off device with the diode in series.
+       Vf is read at the end of each clock pulse, so a missing flip prints an
+       unflipped voltage.
+     - Both patched copies through ``operate`` at tt 27 C, each printing a
+       figure. Built with the bridge faults, and does not exist yet.
+
+Retired rows
+------------
+
+The limiter rows of the second review went with the limiter. Each case they
+guarded is now held by the rows below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - retired row or bench
+     - why it went
+     - what guards its case now
+   * - ``limiter_whole_pulse`` (bench ``limiter_edge``)
+     - Flips are never masked, so no limiter can cut a pulse (S1).
+     - ``oxide_stress`` and ``start_up_stress``, with every pulse whole.
+   * - ``reverse_charge_skipped``
+     - No flip is skipped, so no cycle runs without its clock release (S2).
+     - ``reverse_charge_no_clock`` for a stopped clock, and the locked
+       ``reverse_charge`` at every corner.
+   * - ``limiter_threshold`` (bench ``limiter_dc``)
+     - The limiter is gone, and the clamp's threshold sets the settled VRECT (S3).
+     - ``clamp_threshold`` from 4.6 to 5.1 V, ``clamp_early_current``,
+       ``vrect_peak`` and ``start_up_peak``.
+   * - ``limiter_period``
+     - No limiter period exists, so no run needs to cover one (S3, S4).
+     - ``flip_symmetry_worst`` over every whole cycle after the first, and
+       ``start_up_peak``, whose run passes the clamp's onset.

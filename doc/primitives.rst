@@ -81,7 +81,17 @@ open_pdks maintainer gave on the open-source silicon forum (2022): 0.65 mA per u
 of width on metal1 and metal2, 1.5 mA/um on metal3 and metal4 and 2.3 mA/um on
 metal5, with no current in li1 beyond contact landing. Each strap carries the
 whole rated current, and each column the current of its two neighbouring fingers.
-Vias are not sized for current yet.
+
+The via1 array between each column and its strap, and the via2 band between the
+layers of a stacked strap, are sized for current too. The per-cut figures are the
+average-current limits of the kit's technology LEF for the high-density cells
+(``DCCURRENTDENSITY AVERAGE`` at Tj = 90 C): 0.29 mA for via1 and 0.48 mA for via2.
+A column's array carries the column's current, and a via2 band carries the whole
+rated current. The metal figures above are about a quarter of that LEF's own metal
+figures, so the vias have less margin than the straps. With columns as wide as the
+metal1 figure makes them, one row of via1 across a column and one row of via2 along
+a strap already carry the current, so the sizing widens a band only if the figures
+change.
 
 The rated current of a switch is the current that it carries with no more than
 200 mV across it at full gate drive. The ``switch_drop`` testbench holds both
@@ -292,9 +302,11 @@ cell ``TOP`` (created if it does not exist) and returns the ring's ports.
 Checks
 ------
 
-``checks/straps.tcl`` reads the ``.mag`` views of a built cell and holds each strap
-and each column of every power switch and diode-connected device to its rated
-current at the layer densities above. Run it with ``make straps``, or on any cell:
+``checks/straps.tcl`` reads the ``.mag`` views of a built cell and holds each strap,
+each column and each via array of every power switch and diode-connected device to
+its rated current at the figures above. It counts the cuts of each contact area as
+Magic places them in the GDS (the enclosure, size and spacing of the via rules), and
+a test compares its count with the cuts in the GDS of the built test instances. Run it with ``make straps``, or on any cell:
 
 ::
 

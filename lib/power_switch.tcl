@@ -96,27 +96,9 @@ proc lieflip::switch_cell {caller options diode} {
         }
     }
 
-    # size the finger columns and the straps for the rated current
+    # size the finger columns for the rated current
     set column_current [expr {$fingers > 1 ? 2.0 * $current / $fingers : $current}]
     set column_width [expr {max(0.32, 2 * [lieflip::up_to_grid [expr {$column_current / [lieflip::rules::density metal1] / 2.0}]])}]
-    set strap_density 0.0
-    foreach layer $straps {
-        set strap_density [expr {$strap_density + [lieflip::rules::density $layer]}]
-    }
-    set strap_width [lieflip::up_to_grid [expr {$current / $strap_density}]]
-    set via1_band_min [expr {[lieflip::rules::get via1_size] + 2 * [lieflip::rules::get m1_over_via1_end]}]
-    if {[llength $straps] == 1} {
-        set strap_width [expr {max($via1_band_min, $strap_width)}]
-        set via1_band $strap_width
-    } else {
-        # split a stacked strap into a via1 band and a via2 band, because Magic
-        # cannot stack via2 on via1
-        set via2_band_min [expr {[lieflip::rules::get via2_size] + \
-            2 * ([lieflip::rules::get m2_over_via2] + [lieflip::rules::get m3_over_via2])}]
-        set strap_width [expr {max($via1_band_min + $via2_band_min, $strap_width)}]
-        set via1_band [lieflip::to_grid [expr {max($via1_band_min, $strap_width / 2.0)}]]
-        set via1_band [expr {min($via1_band, $strap_width - $via2_band_min)}]
-    }
 
     # place the columns
     set contact [lieflip::rules::get licon_size]
@@ -141,6 +123,40 @@ proc lieflip::switch_cell {caller options diode} {
         set bar_right [expr {max($bar_right, [lindex $columns 1] + $half_contact + 0.08)}]
     }
     set tie_right [expr {$last + $column_width / 2.0 + $column_space + 0.32}]
+
+    # size the via1 array that joins each column to its strap
+    set inset 0.03
+    set via1_across [lieflip::rules::cuts via1 [expr {$column_width - 2 * $inset}]]
+    set via1_needed [expr {int(ceil($column_current / [lieflip::rules::via_current via1] - 1e-9))}]
+    set via1_rows [expr {int(ceil(double($via1_needed) / $via1_across))}]
+    set via1_band_min [lieflip::up_to_grid [expr {max([lieflip::rules::get via1_size] + \
+        2 * [lieflip::rules::get m1_over_via1_end], \
+        [lieflip::rules::cut_length via1 $via1_rows] + 2 * $inset)}]]
+
+    # size the straps, and the via2 band of a stacked strap
+    set strap_density 0.0
+    foreach layer $straps {
+        set strap_density [expr {$strap_density + [lieflip::rules::density $layer]}]
+    }
+    set strap_width [lieflip::up_to_grid [expr {$current / $strap_density}]]
+    if {[llength $straps] == 1} {
+        set strap_width [expr {max($via1_band_min, $strap_width)}]
+        set via1_band $strap_width
+    } else {
+        # split a stacked strap into a via1 band and a via2 band, because Magic
+        # cannot stack via2 on via1
+        set via2_inset [lieflip::rules::get m3_over_via2]
+        set strap_length [expr {$last - $first + $column_width - 2 * $via2_inset}]
+        set via2_along [lieflip::rules::cuts via2 $strap_length]
+        set via2_needed [expr {int(ceil($current / [lieflip::rules::via_current via2] - 1e-9))}]
+        set via2_rows [expr {int(ceil(double($via2_needed) / $via2_along))}]
+        set via2_band_min [lieflip::up_to_grid [expr {max([lieflip::rules::get via2_size] + \
+            2 * ([lieflip::rules::get m2_over_via2] + [lieflip::rules::get m3_over_via2]), \
+            [lieflip::rules::cut_length via2 $via2_rows] + 2 * $via2_inset)}]]
+        set strap_width [expr {max($via1_band_min + $via2_band_min, $strap_width)}]
+        set via1_band [lieflip::to_grid [expr {max($via1_band_min, $strap_width / 2.0)}]]
+        set via1_band [expr {min($via1_band, $strap_width - $via2_band_min)}]
+    }
 
     # stack the rows from the bottom body tie up
     set tie_height [expr {$contact + 2 * [lieflip::rules::get tap_over_licon_end]}]
@@ -180,8 +196,8 @@ proc lieflip::switch_cell {caller options diode} {
         set m1_right [expr {$column + $column_width / 2.0}]
         if {$k % 2 == 0} {
             lieflip::paint_um metal1 $m1_left [expr {$diff_bottom - $via1_band}] $m1_right $diff_top
-            lieflip::paint_um m2c [expr {$m1_left + 0.03}] [expr {$diff_bottom - $via1_band + 0.03}] \
-                [expr {$m1_right - 0.03}] [expr {$diff_bottom - 0.03}]
+            lieflip::paint_um m2c [expr {$m1_left + $inset}] [expr {$diff_bottom - $via1_band + $inset}] \
+                [expr {$m1_right - $inset}] [expr {$diff_bottom - $inset}]
         } elseif {$diode && $k == 1} {
             # join the first drain column to the gate strap
             lieflip::paint_um metal1 $m1_left $bar $m1_right [expr {$diff_top + $via1_band}]
@@ -190,8 +206,8 @@ proc lieflip::switch_cell {caller options diode} {
             lieflip::paint_um metal1 $m1_left $diff_bottom $m1_right [expr {$diff_top + $via1_band}]
         }
         if {$k % 2 == 1} {
-            lieflip::paint_um m2c [expr {$m1_left + 0.03}] [expr {$diff_top + 0.03}] \
-                [expr {$m1_right - 0.03}] [expr {$diff_top + $via1_band - 0.03}]
+            lieflip::paint_um m2c [expr {$m1_left + $inset}] [expr {$diff_top + $inset}] \
+                [expr {$m1_right - $inset}] [expr {$diff_top + $via1_band - $inset}]
         }
     }
 
@@ -209,8 +225,8 @@ proc lieflip::switch_cell {caller options diode} {
             } else {
                 set y1 [expr {$y1 + $via1_band}]
             }
-            lieflip::paint_um m3c [expr {$x1 + 0.065}] [expr {$y1 + 0.065}] \
-                [expr {$x2 - 0.065}] [expr {$y2 - 0.065}]
+            lieflip::paint_um m3c [expr {$x1 + $via2_inset}] [expr {$y1 + $via2_inset}] \
+                [expr {$x2 - $via2_inset}] [expr {$y2 - $via2_inset}]
         }
     }
 

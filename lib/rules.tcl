@@ -93,12 +93,24 @@ namespace eval lieflip::rules {
 
 # current density of each routing layer in mA per um of width
 #
-# SkyWater publishes no electromigration rules for SKY130. These are the estimates
+# The SKY130 rule manual gives no electromigration rules. These are the estimates
 # that the open_pdks maintainer gave on the open-source silicon forum (2022), and li1
 # carries no current beyond contact landing.
 namespace eval lieflip::rules {
     variable current_density [dict create \
         metal1 0.65 metal2 0.65 metal3 1.5 metal4 1.5 metal5 2.3]
+}
+
+# average current of one via cut in mA
+#
+# These are the DCCURRENTDENSITY AVERAGE figures of the kit's technology LEF for
+# sky130_fd_sc_hd (Iavg_max at Tj = 90 C), taken as given. The metal figures above are
+# about a quarter of that LEF's, so the vias have less margin than the straps.
+namespace eval lieflip::rules {
+    variable via_current [dict create mcon 0.36 via1 0.29 via2 0.48 via3 0.48 via4 2.49]
+    variable cut_rules [dict create \
+        via1 {via1_size via1_space m1_over_via1} \
+        via2 {via2_size via2_space m2_over_via2}]
 }
 
 # value of one rule
@@ -123,4 +135,34 @@ proc lieflip::rules::density {layer} {
         error "lieflip: layer $layer carries no rated current"
     }
     return [dict get $current_density $layer]
+}
+
+# current of one cut of a via layer
+proc lieflip::rules::via_current {layer} {
+    variable via_current
+    if {![dict exists $via_current $layer]} {
+        error "lieflip: via layer $layer has no rated current"
+    }
+    return [dict get $via_current $layer]
+}
+
+# number of cuts that Magic places across a contact area of one length in um
+#
+# Magic insets the cuts by the enclosure and spaces them at the via rules. The cuts
+# in the GDS that Magic wrote matched this count for via1 and via2 at every width
+# and offset tried.
+proc lieflip::rules::cuts {layer length} {
+    variable cut_rules
+    if {![dict exists $cut_rules $layer]} {
+        error "lieflip: no cut rules for $layer"
+    }
+    lassign [lmap key [dict get $cut_rules $layer] {lieflip::rules::get $key}] size space enclosure
+    return [expr {max(0, int(floor(($length - 2 * $enclosure + $space) / ($size + $space) + 1e-6)))}]
+}
+
+# shortest contact area that holds a number of cuts in a row
+proc lieflip::rules::cut_length {layer count} {
+    variable cut_rules
+    lassign [lmap key [dict get $cut_rules $layer] {lieflip::rules::get $key}] size space enclosure
+    return [expr {$count * ($size + $space) - $space + 2 * $enclosure}]
 }

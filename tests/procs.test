@@ -367,6 +367,45 @@ test procs-result-2.4 {ring cells exist and carry their net label} -body {
     set found
 } -result {1 1 1 1}
 
+# Power switch via arrays
+
+# draw a switch with one via layer's rated current replaced, and restore it
+proc switch_with_via_current {layer current name args} {
+    set saved [lieflip::rules::via_current $layer]
+    dict set lieflip::rules::via_current $layer $current
+    set failed [catch {sample_switch $name {*}$args} result options]
+    dict set lieflip::rules::via_current $layer $saved
+    return -options $options $result
+}
+
+# height of a strap port
+proc strap_height {result port} {
+    lassign [dict get [lindex $result 1] $port] layer x1 y1 x2 y2
+    return [format %.3f [expr {$y2 - $y1}]]
+}
+
+# 1 mA in one finger: a 1.54 um column holds 4 via1 cuts across, and at 0.05 mA a
+# cut the 20 cuts need 5 rows, a band of 5 x 0.32 = 1.60 um above the 1.54 um strap
+test procs-via-1.1 {a via1 array too small for the column current widens the band} -body {
+    list [strap_height [sample_switch procs_via1_normal -width 5 -finger 5] S] \
+        [strap_height [switch_with_via_current via1 0.05 procs_via1_low -width 5 -finger 5] S]
+} -result {1.540 1.600}
+
+# 2 mA in a stacked strap: at 0.01 mA a cut the 200 via2 cuts cannot fit in one row
+# along the strap, so the via2 band and the strap grow
+test procs-via-1.2 {a via2 band too small for the rated current widens the stacked strap} -body {
+    set normal [sample_switch procs_via2_normal -current 2 -straps {metal2 metal3}]
+    set low [switch_with_via_current via2 0.01 procs_via2_low -current 2 -straps {metal2 metal3}]
+    lassign [dict get [lindex $low 1] S] layer x1 y1 x2 y2
+    set along [lieflip::rules::cuts via2 [expr {$x2 - $x1 - 2 * [lieflip::rules::get m3_over_via2]}]]
+    list [expr {[strap_height $low S] > [strap_height $normal S]}] [expr {$along < 200}]
+} -result {1 1}
+
+test procs-via-1.3 {a via2 band grown for its current is DRC clean} -body {
+    drc_errors [lindex [switch_with_via_current via2 0.01 procs_via2_drc -current 2 \
+        -straps {metal2 metal3}] 0]
+} -result 0
+
 # Power switch DRC sweep
 
 test procs-drc-1.1 {NMOS switch of one finger is clean} -body {

@@ -37,7 +37,7 @@ proc straps_test::case {name} {
 # the test breaking on an error.
 proc straps_test::line {output cell item} {
     foreach line [split $output \n] {
-        if {[regexp "^straps: $cell (strap|column) $item " $line]} {
+        if {[regexp "^straps: $cell (strap|column|via) $item " $line]} {
             return $line
         }
     }
@@ -146,7 +146,7 @@ tcltest::test straps-1.2 {a metal2 strap one grid step below its limit fails} -b
         [straps_test::field $output metal2_below_limit S capacity] \
         [straps_test::verdict $output metal2_below_limit S] \
         [straps_test::place $output metal2_below_limit S] [straps_test::final $output]
-} -result {1 0.995 0.64675 fail {x 0.000 to 10.000} {straps: FAIL (1 of 5 results fail)}}
+} -result {1 0.995 0.64675 fail {x 0.000 to 10.000} {straps: FAIL (1 of 7 results fail)}}
 
 # metal2 and metal3 stack at its limit, 2.15 mA / (0.65 + 1.5) mA/um = 1.000 um
 tcltest::test straps-1.3 {a metal2 and metal3 strap exactly at its limit passes} -body {
@@ -162,7 +162,7 @@ tcltest::test straps-1.4 {a metal2 and metal3 strap one grid step below its limi
         [straps_test::field $output stack_below_limit S capacity] \
         [straps_test::verdict $output stack_below_limit S] \
         [straps_test::place $output stack_below_limit S] [straps_test::final $output]
-} -result {1 0.995+0.995 2.13925 fail {x 0.000 to 10.000} {straps: FAIL (1 of 5 results fail)}}
+} -result {1 0.995+0.995 2.13925 fail {x 0.000 to 10.000} {straps: FAIL (1 of 9 results fail)}}
 
 # column at its limit, 2 x 1.3 mA / 2 fingers = 1.3 mA over 1.3 / 0.65 = 2.000 um
 tcltest::test straps-2.1 {a finger column exactly at its limit passes} -body {
@@ -179,7 +179,7 @@ tcltest::test straps-2.2 {a finger column one grid step below its limit fails} -
         [straps_test::verdict $output column_below_limit D1] \
         [straps_test::place $output column_below_limit D1] \
         [straps_test::verdict $output column_below_limit S1] [straps_test::final $output]
-} -result {1 1.995 1.29675 fail {y 2.800 to 10.200} pass {straps: FAIL (1 of 6 results fail)}}
+} -result {1 1.995 1.29675 fail {y 2.800 to 10.200} pass {straps: FAIL (1 of 9 results fail)}}
 
 # unequal widths
 tcltest::test straps-3.1 {a wide then a narrow strap piece reports the narrow one} -body {
@@ -296,7 +296,7 @@ tcltest::test straps-7.1 {a diode strap one grid step below its limit fails} -bo
     lassign [straps_test::run [straps_test::case diode_below_limit]] status output
     list $status [straps_test::field $output diode_below_limit S width] \
         [straps_test::verdict $output diode_below_limit S] [straps_test::final $output]
-} -result {1 0.995 fail {straps: FAIL (1 of 5 results fail)}}
+} -result {1 0.995 fail {straps: FAIL (1 of 7 results fail)}}
 
 tcltest::test straps-7.2 {a diode strap exactly at its limit passes} -body {
     lassign [straps_test::run [straps_test::case diode_at_limit]] status output
@@ -317,5 +317,75 @@ tcltest::test straps-7.3 {both built diodes pass with their hand-calculated D st
     }
     list $status $width {*}$found [straps_test::final $output]
 } -result {0 0.925 0.925 0.60125 1 0.925 0.60125 1 {straps: PASS}}
+
+# via cases: 0.58 mA needs two via1 cuts of 0.29 mA, and a 0.58 um area holds two
+# (0.58 - 2 x 0.055 + 0.17 = 0.64 um, two pitches of 0.32 um) where 0.575 um holds one
+tcltest::test straps-8.1 {a via1 array of exactly the cuts the column needs passes} -body {
+    lassign [straps_test::run [straps_test::case via1_at_limit]] status output
+    list $status [straps_test::field $output via1_at_limit {S1 via1} cuts] \
+        [straps_test::field $output via1_at_limit {S1 via1} capacity] \
+        [straps_test::verdict $output via1_at_limit {S1 via1}] [straps_test::final $output]
+} -result {0 2 0.580 pass {straps: PASS}}
+
+tcltest::test straps-8.2 {a via1 array one cut short fails} -body {
+    lassign [straps_test::run [straps_test::case via1_below_limit]] status output
+    list $status [straps_test::field $output via1_below_limit {S1 via1} cuts] \
+        [straps_test::verdict $output via1_below_limit {S1 via1}] [straps_test::final $output]
+} -result {1 1 fail {straps: FAIL (1 of 7 results fail)}}
+
+tcltest::test straps-8.3 {a column with no via1 array fails the column count} -body {
+    lassign [straps_test::run [straps_test::case via1_missing]] status output
+    list $status [regexp {via1_missing columns 2 for 2 fingers fail, 3 columns must join the straps} $output] \
+        [straps_test::final $output]
+} -result {1 1 {straps: FAIL (1 of 7 results fail)}}
+
+# 2.15 mA needs five via2 cuts of 0.48 mA, and a 1.88 um band holds five
+# (1.88 - 2 x 0.04 + 0.2 = 2.0 um, five pitches of 0.4 um) where 1.875 um holds four
+tcltest::test straps-8.4 {a via2 band of exactly the cuts the strap needs passes} -body {
+    lassign [straps_test::run [straps_test::case via2_at_limit]] status output
+    list $status [straps_test::field $output via2_at_limit {S via2} cuts] \
+        [straps_test::verdict $output via2_at_limit {S via2}] [straps_test::final $output]
+} -result {0 5 pass {straps: PASS}}
+
+tcltest::test straps-8.5 {a via2 band one cut short fails} -body {
+    lassign [straps_test::run [straps_test::case via2_below_limit]] status output
+    list $status [straps_test::field $output via2_below_limit {S via2} cuts] \
+        [straps_test::verdict $output via2_below_limit {S via2}] [straps_test::final $output]
+} -result {1 4 fail {straps: FAIL (1 of 9 results fail)}}
+
+# sum the cuts that the check reports for every via line
+proc straps_test::reported_cuts {output layer} {
+    set total 0
+    foreach line [split $output \n] {
+        if {[regexp " via \\S+ $layer cuts (\\d+) " $line -> cuts]} {
+            incr total $cuts
+        }
+    }
+    return $total
+}
+
+# count the cuts in the GDS that Magic wrote, with KLayout
+proc straps_test::gds_cuts {cell} {
+    variable root
+    if {![info exists ::env(PYTHON_EXE)]} {
+        error "PYTHON_EXE is not set, so the GDS cannot be read"
+    }
+    set output [exec $::env(PYTHON_EXE) [file join $root tests gds_cuts.py] \
+        [file join $root build gds $cell.gds] 2>@1]
+    return [dict create {*}$output]
+}
+
+tcltest::test straps-8.6 {the check counts every via cut that the GDS of the built instances holds} -body {
+    set found {}
+    foreach cell {switch_n_test switch_p_test diode_test} {
+        straps_test::require_built $cell
+        lassign [straps_test::run [file join $straps_test::built $cell.mag]] status output
+        set gds [straps_test::gds_cuts $cell]
+        foreach layer {via1 via2} {
+            lappend found $cell $layer [straps_test::reported_cuts $output $layer] [dict get $gds $layer]
+        }
+    }
+    set found
+} -result {switch_n_test via1 378 378 switch_n_test via2 0 0 switch_p_test via1 18 18 switch_p_test via2 40 40 diode_test via1 24 24 diode_test via2 0 0}
 
 tcltest::cleanupTests

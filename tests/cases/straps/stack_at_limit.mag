@@ -12,8 +12,8 @@ rect 1230 1260 1870 1320
 rect 0 0 2000 200
 rect 0 1150 2000 1350
 << via2 >>
-rect 100 140 1900 180
-rect 100 1170 1900 1210
+rect 0 120 2000 196
+rect 0 1154 2000 1230
 << metal3 >>
 rect 0 0 2000 200
 rect 0 1150 2000 1350

@@ -21,8 +21,16 @@ do the whole set-up on a fresh checkout:
 
 | command | what it does |
 |---|---|
-| `make signoff` | draws every cell from its script in Magic, writes the GDS and `.mag` views under `build/`, and runs `signoff run` on the primitives, bridge and monitor configurations, which extracts the netlists and signs them off |
-| `make check` | runs the tcltest suite and the strap check, then `signoff run` on every configuration, and fails when any of them fails; CI runs this through `.ci/run` |
+| `make signoff` | draws every cell from its script in Magic, writes the GDS and `.mag` views under `build/`, and runs `signoff run` on the primitives, bridge and monitor configurations and on the pre-extraction views of the bridge and the monitor, which extracts the netlists and signs them off |
+| `make check` | runs the tcltest suite, the strap check and the ring check, then `signoff run` on every configuration, and fails when any of them fails; CI runs this through `.ci/run` |
+
+The pre-extraction views (`signoff/bridge_schematic.toml` and
+`signoff/monitor_schematic.toml`) include the same locked limits, cells and
+benches as their blocks but list no layout, because sign-off holds a row on the
+schematic only while the cell has no layout. Each row's post-extraction item can
+never be measured there, so it stands in `signoff/pending` as a `tool:` row, and
+the block's own configuration holds it. The benches and the project's own rows of
+the bridge live in `signoff/bridge.rows.toml`, which both bridge views include.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that every item that failed stands in `signoff/pending`, which CI prints.
@@ -41,12 +49,18 @@ The user guide in `doc/primitives.rst` describes every procedure with its
 options and ports, the strap and ring checks, and the test instances with their
 pictures and sign-off figures.
 
+Straps, columns and vias are sized for current. The SKY130 rule manual gives no
+electromigration rules, so the metal figures are the estimates that the open_pdks
+maintainer gave on the open-source silicon forum (2022), and the per-cut figures
+for via1 and via2 are the average-current limits of the kit's own technology LEF
+for the high-density cells. `lib/rules.tcl` holds both with their sources.
+
 ## Checks and tests
 
 | command | what it runs |
 |---|---|
 | `make test` | the tcltest suite in `tests/`, in Magic through `tests/all.tcl`; set `LIEFLIP_TESTS=devices.test` to run one file |
-| `make straps` | `checks/straps.tcl`, which holds every strap and column of each power switch and diode-connected device to its rated current |
+| `make straps` | `checks/straps.tcl`, which holds every strap, column and via array of each power switch and diode-connected device to its rated current |
 | `make rings` | `checks/rings.tcl`, which requires a closed ring of the right kind around every MOS gate of every cell |
 | `make pictures` | renders the layout pictures of the user guide from the GDS |
 | `make characterise` | the matched pair's mismatch at 40 fixed seeds, outside CI |
