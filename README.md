@@ -86,8 +86,8 @@ the ring test instances.
 ## Run time
 
 `.ci/run` on a clean clone placed beside `../shared`, held to two cores with
-`taskset -c 0,1` and an empty `HOME`, ran `make check` in 60 s (run of
-2026-12-20). Drawing the seven cells takes about 4 s, the test suite about 40 s,
-most of it the ring check cases that start Magic once each, and the three
+`taskset -c 0,1` and an empty `HOME`, ran `make check` in 67 s (run of
+2026-12-20). Drawing the seven cells takes about 4 s, the test suite about 45 s,
+most of it the ring check cases that start Magic once each, and the five
 sign-off runs about 15 s, so CI is far inside its 60 minutes until the bridge
 benches arrive.
