@@ -7,7 +7,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 CONFIGS := primitives bridge bridge_schematic monitor monitor_schematic
 LIBRARY := $(wildcard lib/*.tcl) scripts/build_cell.tcl
 
-.PHONY: all layouts test straps rings signoff check pictures characterise clean
+.PHONY: all layouts test straps rings signoff check pictures characterise study clean
 
 all: layouts
 
@@ -46,6 +46,10 @@ check: layouts
 characterise: layouts
 	signoff sim -j 1 --out build/characterise/layout signoff/pair_mismatch.toml pair_offset
 	signoff sim -j 1 --out build/characterise/schematic --schematic signoff/pair_mismatch.toml pair_offset
+
+# run the MDDE design study, outside CI
+study:
+	tclsh scripts/mdde_study.tcl
 
 # render the layout pictures of the user guide
 pictures: layouts

@@ -7,8 +7,9 @@ read the plan with its VRECT limiter and found S1 to S5, after which the limiter
 became a shunt clamp and the MDDE sensing rule changed. The third read the clamp
 and the new sensing rules and found F1 to F5. The reviews worked cases by hand and
 with short probes on the kit's models, as the plan's design review describes. No
-case has been simulated in this project yet, because the bridge and its benches do
-not exist.
+case has been simulated on the bridge yet, because the bridge and its benches do
+not exist. The MDDE design study simulates the elements with a stand-in flip
+network, and the rows below point at its runs where they apply.
 
 Every finding keeps the test or run that covers it in its last column. Where that
 test belongs to a part that is not built yet, the entry names the part and says
@@ -38,9 +39,12 @@ First review
        start of each flip from the clock and on a polarity reversal without a
        clock, and keeps its series diode in the release or hold path. An unmet
        row stays listed with its best figure after three recorded attempts.
-     - ``operate`` prints the reverse charge of each element inside and outside
-       the flip windows at all nine corners. Built with the MDDE design study and
-       the bridge (release 0.2), and does not exist yet.
+     - The MDDE design study (``doc/mdde_study.rst``, ``make study``) holds
+       elements that latch on their own forward voltage and release at the flip
+       clock and on their own reversal, and gives the reverse charge per element
+       inside and outside the flip windows at tt 27 C, ss -40 C, ss 125 C and
+       ff 125 C with a stand-in flip network. ``operate`` on the extracted
+       bridge, at all nine corners, does not exist yet.
    * - R2
      - A flip pulse referenced to ground loses its drive because the source of
        the conducting switch rises with the flip. At ss -40 C the gate-source
@@ -107,9 +111,10 @@ First review
        p-well whose deep n-well is tied to the p-well). Every bridge bench adds
        the vertical PNPs and the deep n-well diodes at the pins, sized from the
        drawn areas.
-     - ``cold_start`` at ss -40 C and 10 kohm with the parasitic include, and the
-       same run without it, both recorded. Built with the MDDE design study and
-       the bridge benches, and does not exist yet.
+     - The MDDE design study runs cold start at 10 and 200 kohm with the
+       vertical PNPs and deep n-well diodes of ``benches/mdde_parasitics.inc``,
+       and at 10 kohm without them, at its four corners. ``cold_start`` on the
+       extracted bridge does not exist yet.
    * - R7
      - ``oxide_stress`` read inner nets by their schematic names, but Magic names
        unlabelled nets itself, so the extracted figure would abort or cover only
@@ -150,8 +155,10 @@ First review
      - The series diode sits in the release or hold path. If the fault still
        breaks the drop row, a second entry names that row and the
        reverse-charge entry stays listed.
-     - The patched copy through ``operate`` at tt 27 C. Built with the bridge
-       faults, and does not exist yet.
+     - The MDDE schematics of the design study put the series diode in series
+       with the one pull-off device of the main gate. The patched copy through
+       ``operate`` at tt 27 C comes with the bridge faults and does not exist
+       yet.
 
 Second review
 -------------
@@ -189,8 +196,9 @@ rule.
      - An element releases on its own drain-source reversal and at the flip
        clock edge, never on the sign of VP - VN alone. No flip is ever skipped.
      - ``reverse_charge_no_clock``: the reverse charge per cycle after the clock
-       stops at VRECT = 3 V, at most 1% (bench ``clock_stop``). Built with the
-       MDDE and the bench, and does not exist yet.
+       stops at VRECT = 3 V, at most 1% (bench ``clock_stop``). The MDDE design
+       study runs the same case at its four corners. The signed-off bench, on the
+       extracted bridge, does not exist yet.
    * - S3
      - One permitted flip lifts VRECT about 0.66 V above the limiter threshold at
        200 kohm, past the 5.5 V stress limit, and a short run that starts near
@@ -220,8 +228,10 @@ rule.
        trips at least 100 mV below the drop of every parallel junction at
        600 uA, at every corner.
      - ``mdde_sense_margin`` at least 100 mV for each element type at every
-       corner (bench ``mdde_dc``), beside the locked ``mdde_drop`` row. Built with
-       the MDDE design study, and does not exist yet.
+       corner (bench ``mdde_dc``), beside the locked ``mdde_drop`` row.
+       ``benches/mdde_dc.sp`` exists with the MDDE design study and gives the
+       margin at its four corners. Sign-off runs it only on the bridge, which does
+       not exist yet.
 
 Review of the shunt clamp
 -------------------------
@@ -298,7 +308,10 @@ records the probes behind F1 and F2.
        Vf is read at the end of each clock pulse, so a missing flip prints an
        unflipped voltage.
      - Both patched copies through ``operate`` at tt 27 C, each printing a
-       figure. Built with the bridge faults, and does not exist yet.
+       figure. The MDDE schematics of the design study already release through
+       one pull-off device with the diode in series, and the study's bench reads
+       Vf at the end of each pulse. The patched copies come with the bridge
+       faults and do not exist yet.
 
 Retired rows
 ------------

@@ -1,0 +1,109 @@
+* MDDE bridge study, clocked and settled
+.param vdd=5.0
+.param cycles=4 measured=1
+.param vclock={vdd} clock_stop=1 vinit=4.6 vdrop=0.05 pulse=45u lead=0 release_delay=0 separate_supply=0
+
+.include transducer.inc
+.include ../cells/mdde_gates.spice
+.include ../cells/mdde_bias.spice
+.include ../cells/mdde_n.spice
+.include ../cells/mdde_p.spice
+.include mdde_bridge_study.inc
+.include mdde_parasitics.inc
+
+.csparam fp={fp}
+.csparam cycles={cycles}
+.csparam measured={measured}
+.csparam lead={lead}
+
+.control
+set num_threads=1
+* relax reltol and keep the trapezoidal method
+*
+* At reltol 1e-4 several corners stopped with 'timestep too small', and with the
+* gear method at 1e-3 the main gate latches settled at their metastable point.
+option reltol=1e-3
+
+* run whole cycles and measure the last ones
+let period = 1 / fp
+let stop = cycles * period
+let start = stop - measured * period
+tran 0.2u $&stop 0 1u
+
+* split each rail current into forward and reverse, and mark the flip windows of
+* the flip switches
+let window = (v(clk_a) + v(clk_b)) gt 2.5
+foreach element pp pn np nn
+  let fwd_{$element} = (i(vam_{$element}) + abs(i(vam_{$element}))) / 2
+  let rev_{$element} = (abs(i(vam_{$element})) - i(vam_{$element})) / 2
+  let rev_in_{$element} = rev_{$element} * window
+  meas tran qf_{$element} integ fwd_{$element} from=$&start to=$&stop
+  meas tran qr_{$element} integ rev_{$element} from=$&start to=$&stop
+  meas tran qri_{$element} integ rev_in_{$element} from=$&start to=$&stop
+end
+
+* read the drops at the two peaks of Ip in the last cycle
+let t_pos = stop - 3 * period / 4
+let t_neg = stop - period / 4
+let drop_pp = v(vp) - v(rail_pp)
+let drop_nn = v(vss_nn) - v(vn)
+let drop_pn = v(vn) - v(rail_pn)
+let drop_np = v(vss_np) - v(vp)
+meas tran d_pp find drop_pp at=$&t_pos
+meas tran d_nn find drop_nn at=$&t_pos
+meas tran d_pn find drop_pn at=$&t_neg
+meas tran d_np find drop_np at=$&t_neg
+
+* read VRECT, the flipped voltages at the end of each pulse and the sense supply
+let t_vf2 = stop - period + 45u
+let t_vf1 = stop - period / 2 + 45u
+let vpn = v(vp) - v(vn)
+meas tran vf2 find vpn at=$&t_vf2
+meas tran vf1 find vpn at=$&t_vf1
+meas tran vrect_mean avg v(vrect) from=$&start to=$&stop
+meas tran vrect_high max v(vrect) from=$&start to=$&stop
+meas tran isupply avg i(vsupply) from=$&start to=$&stop
+
+* time the release of the P-type element on VP at the last flip that ends its
+* conduction, and read the loop voltage that drives the inductor then
+if lead > 0
+  let t_flip = stop - period / 2 - lead
+  let t_look = t_flip - 1n
+  meas tran t_released when v(xpp.g)=2.5 rise=1 td=$&t_look
+  meas tran v_loop find vpn at=$&t_look
+  let release_us = (t_released - t_flip) * 1e6
+  echo "release_delay_us = $&release_us"
+  echo "loop_voltage_v = $&v_loop"
+end
+
+* print the figures
+let qf = qf_pp + qf_pn + qf_np + qf_nn
+let qr = qr_pp + qr_pn + qr_np + qr_nn
+let qri = qri_pp + qri_pn + qri_np + qri_nn
+let reverse_pct = 100 * qr / qf
+let per_cycle = 1 / measured
+let reverse_in_pct = 100 * qri / qf
+let reverse_out_pct = 100 * (qr - qri) / qf
+let drop_mv = 1000 * max(max(d_pp, d_nn), max(d_pn, d_np))
+let asym_pct = 100 * abs(abs(vf1) - abs(vf2)) / vrect_mean
+let sense_ua = isupply * 1e6
+echo "mdde_drop_mv = $&drop_mv"
+echo "reverse_charge_pct = $&reverse_pct"
+echo "reverse_in_flips_pct = $&reverse_in_pct"
+echo "reverse_outside_flips_pct = $&reverse_out_pct"
+foreach element pp pn np nn
+  let qf_nc = qf_{$element} * 1e9 * per_cycle
+  let qr_nc = qr_{$element} * 1e9 * per_cycle
+  let qri_nc = qri_{$element} * 1e9 * per_cycle
+  echo "forward_{$element}_nc = $&qf_nc"
+  echo "reverse_{$element}_nc = $&qr_nc"
+  echo "reverse_in_flips_{$element}_nc = $&qri_nc"
+end
+echo "vrect_v = $&vrect_mean"
+echo "vrect_peak_v = $&vrect_high"
+echo "vf1_v = $&vf1"
+echo "vf2_v = $&vf2"
+echo "flip_asym_pct = $&asym_pct"
+echo "sense_supply_ua = $&sense_ua"
+.endc
+.end

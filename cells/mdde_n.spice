@@ -1,0 +1,41 @@
+* N-type MDDE
+.subckt mdde_n X VSS VSUB VRECT_A CLK PB
+* main transistor
+XMN X G VSS VSUB sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 m=4 ad=2.5 as=2.5 pd=11 ps=11
+* cold-start junction, the drain of a gated device in an isolated p-well on VSS
+*
+* The kit's junction diode models carry a series resistance of 981e-12 ohm. Placed
+* between two nodes near VRECT, such a diode showed tens of uA at 20 mV of reverse
+* bias, and another value under the other matrix solver, so the junction is drawn
+* as the drain of a device held off.
+XDC X VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=100 pd=40 as=0 ps=0
+* sense reference
+XSR VB PB VRECT_A VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=4 L=16
+XMB VB VB VSS VSUB sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 m=16
+* set comparator, 1/64 of the reference width, so it trips about 4 nVt forward
+XSS D1 PB VRECT_A VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=4 L=16
+XM1 D1 VB X VSUB sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=4
+* release comparator, 12 of the 16 reference units, so it trips a few mV forward
+XSF D2 PB VRECT_A VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=4 L=16
+XM2 D2 VB X VSUB sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 m=12
+* set and release logic
+XI1 D1 SET VRECT_A VSUB mdde_schmitt
+XI2 SET SETB VRECT_A VSUB mdde_inv
+XI3 D2 FW VRECT_A VSUB mdde_schmitt
+XI4 CLK CLKB VRECT_A VSUB mdde_inv
+XG1 CLKB FW RST VRECT_A VSUB mdde_nand2
+* main gate latch
+*
+* The pull-off leaves the gate a diode drop above VSUB, up to about 1.8 V at ss
+* -40 C, so the latch inverter trips high.
+XSET G SETB VRECT_A VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
+XI5P GB G VRECT_A VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=1.25 L=0.5
+XI5N GB G VSUB VSUB sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2
+XKP G GB VRECT_A VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4
+XKN G GB VSUB VSUB sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4
+* pull-off through the series diode, a diode-connected device
+XDS G G P VSUB sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5
+XPO P RST VSUB VSUB sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5
+* gate held off without supply
+XHO VSUB VRECT_A G G sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1
+.ends

@@ -1,0 +1,217 @@
+# MDDE study runs
+
+namespace eval study {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable workers [expr {[info exists ::env(LIEFLIP_STUDY_WORKERS)] ? $::env(LIEFLIP_STUDY_WORKERS) : 2}]
+    variable includes {transducer.inc mdde_bridge_study.inc mdde_parasitics.inc}
+
+    # corners of the study: name, process, temperature, supply
+    variable corners {
+        tt_27  tt  27 5.0
+        ss_m40 ss -40 4.5
+        ss_125 ss 125 4.5
+        ff_125 ff 125 5.0
+    }
+}
+
+# print a progress line
+proc study::say {text} {
+    puts "study: $text"
+    flush stdout
+}
+
+# every run: name, deck, corner, parameters, whether the parasitics stay in
+proc study::runs {} {
+    variable corners
+    set runs {}
+    foreach {corner process temp vdd} $corners {
+        lappend runs [list dc_$corner mdde_dc.sp $corner {} 1]
+        lappend runs [list operate_$corner mdde_study.sp $corner {ip=600u rl=20k} 1]
+        lappend runs [list clock_stop_$corner mdde_study.sp $corner \
+            {ip=600u rl=20k vinit=3 clock_stop=5m cycles=4 measured=2} 1]
+        lappend runs [list cold_10k_$corner mdde_cold_start.sp $corner {ip=600u rl=10k} 1]
+        lappend runs [list cold_200k_$corner mdde_cold_start.sp $corner {ip=600u rl=200k} 1]
+        lappend runs [list cold_10k_bare_$corner mdde_cold_start.sp $corner {ip=600u rl=10k} 0]
+    }
+    # sweep Ip at 20 kohm from a start near the settled VRECT, with the sense
+    # circuits on their own 5 V supply, because below about 2.5 V of VRECT they
+    # have none of their own
+    foreach {current start} {20u 0.2 50u 0.45 100u 0.9 200u 1.75 400u 3.5} {
+        lappend runs [list sweep_$current mdde_study.sp tt_27 \
+            [list ip=$current rl=20k vinit=$start cycles=8 separate_supply=1] 1]
+    }
+    lappend runs [list late_release_tt_27 mdde_study.sp tt_27 \
+        {ip=600u rl=20k lead=100u release_delay=1.5u cycles=3} 1]
+    return $runs
+}
+
+# corner values by name
+proc study::corner {name} {
+    variable corners
+    foreach {corner process temp vdd} $corners {
+        if {$corner eq $name} {
+            return [list $process $temp $vdd]
+        }
+    }
+    error "study: no corner $name"
+}
+
+# write the deck of one run into its own folder
+proc study::prepare {run} {
+    variable root
+    variable includes
+    lassign $run name deck corner parameters parasitics
+    lassign [study::corner $corner] process temp vdd
+    set folder [file join $root build study $name]
+    file delete -force $folder
+    file mkdir $folder
+
+    # copy the includes, with the parasitics left empty when they are left out
+    foreach include $includes {
+        set target [file join $folder $include]
+        if {$include eq "mdde_parasitics.inc" && !$parasitics} {
+            set channel [open $target w]
+            puts $channel "* parasitic junction devices left out"
+            close $channel
+        } else {
+            file copy [file join $root benches $include] $target
+        }
+    }
+
+    # point the deck at the cells and append the corner after it
+    set channel [open [file join $root benches $deck]]
+    set text [read $channel]
+    close $channel
+    set text [string map [list ../cells/ [file join $root cells]/] $text]
+    set lines [split [string trimright $text \n] \n]
+    if {[lindex $lines end] ne ".end"} {
+        error "study: $deck does not end with .end"
+    }
+    set lines [lrange $lines 0 end-1]
+    lappend lines ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process" \
+        ".temp $temp" ".param vdd=$vdd"
+    foreach parameter $parameters {
+        lappend lines ".param $parameter"
+    }
+    lappend lines .end
+    set channel [open [file join $folder deck.sp] w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $folder
+}
+
+# read the figures that a run printed
+#
+# Every line "name = value" must carry a number, so a measure that failed is
+# reported as a missing figure, never read as zero.
+proc study::figures {log} {
+    set figures [dict create]
+    set missing {}
+    foreach line [split $log \n] {
+        if {![regexp {^([a-z][a-z0-9_]*) = ?(.*)$} $line -> name value]} {
+            continue
+        }
+        set value [string trim $value]
+        if {[string is double -strict $value]} {
+            dict set figures $name $value
+        } else {
+            lappend missing $name
+        }
+    }
+    return [list $figures $missing]
+}
+
+# start one run in the background
+proc study::start {run} {
+    set folder [study::prepare $run]
+    # time the run in the shell, because the runs are collected in start order
+    set script "cd '$folder' && start=\$(date +%s%N); ngspice -b deck.sp > run.log 2>&1; code=\$?;\
+        echo status \$code; echo nanoseconds \$((\$(date +%s%N) - start))"
+    set channel [open |[list sh -c $script] r]
+    return [list $channel [clock milliseconds] $folder]
+}
+
+# finish one run and record its figures
+proc study::finish {run channel started folder} {
+    set result [read $channel]
+    catch {close $channel}
+    set status [expr {[regexp {status (\d+)} $result -> code] ? $code : "none"}]
+    if {[regexp {nanoseconds (\d+)} $result -> nanoseconds]} {
+        set seconds [format %.1f [expr {$nanoseconds / 1e9}]]
+    } else {
+        set seconds none
+    }
+    set log_channel [open [file join $folder run.log]]
+    set log [read $log_channel]
+    close $log_channel
+    lassign [study::figures $log] figures missing
+    set name [lindex $run 0]
+    set problems {}
+    if {$status ne "0"} {
+        lappend problems "ngspice ended with status $status"
+    }
+    if {[dict size $figures] == 0} {
+        lappend problems "no figure printed"
+    }
+    if {[llength $missing]} {
+        lappend problems "not measured: [join $missing {, }]"
+    }
+    set channel [open [file join $folder figures.txt] w]
+    puts $channel "seconds = $seconds"
+    dict for {figure value} $figures {
+        puts $channel "$figure = $value"
+    }
+    foreach problem $problems {
+        puts $channel "problem: $problem"
+    }
+    close $channel
+    study::say "$name done in $seconds s[expr {[llength $problems] ? ", [join $problems {; }]" : ""}]"
+    return [expr {[llength $problems] == 0}]
+}
+
+proc study::main {names} {
+    variable workers
+    if {![string is integer -strict $workers] || $workers < 1} {
+        error "study: LIEFLIP_STUDY_WORKERS must be a whole number of 1 or more, not \"$workers\""
+    }
+    set runs [study::runs]
+    if {[llength $names]} {
+        set runs [lmap run $runs {expr {[lindex $run 0] in $names ? $run : [continue]}}]
+        if {[llength $runs] != [llength $names]} {
+            error "study: unknown run among $names"
+        }
+    }
+
+    # keep at most the worker count running
+    set queue $runs
+    set running {}
+    set failed 0
+    while {[llength $queue] || [llength $running]} {
+        while {[llength $queue] && [llength $running] < $workers} {
+            set run [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            study::say "starting [lindex $run 0]"
+            lappend running [list $run {*}[study::start $run]]
+        }
+        set waiting [lindex $running 0]
+        set running [lrange $running 1 end]
+        lassign $waiting run channel started folder
+        if {![study::finish $run $channel $started $folder]} {
+            incr failed
+        }
+    }
+    study::say "[llength $runs] runs, $failed with problems"
+    return $failed
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {![info exists env(PDK_ROOT)]} {
+        puts stderr "study: PDK_ROOT is not set"
+        exit 1
+    }
+    if {[catch {study::main $argv} failed]} {
+        puts stderr $failed
+        exit 1
+    }
+    exit [expr {$failed ? 1 : 0}]
+}

@@ -9,8 +9,9 @@ equivalents (MDDE), followed by a supply monitor with a load switch.
 Release 0.1 holds the primitives: the power switch, the diode-connected MOS, the
 matched pair, the mirror and the two guard rings, each with a test instance that
 is drawn, checked and signed off here. The bridge (release 0.2) and the monitor
-(release 0.3) have their specifications and sign-off configurations, but none of
-their cells exists yet.
+(release 0.3) have their specifications and sign-off configurations. Of the
+bridge, the P-type and N-type MDDE elements exist as schematics from the design
+study in `doc/mdde_study.rst`, and nothing is laid out yet.
 
 ## Setting up
 
@@ -64,6 +65,8 @@ for the high-density cells. `lib/rules.tcl` holds both with their sources.
 | `make rings` | `checks/rings.tcl`, which requires a closed ring of the right kind around every MOS gate of every cell |
 | `make pictures` | renders the layout pictures of the user guide from the GDS |
 | `make characterise` | the matched pair's mismatch at 40 fixed seeds, outside CI |
+| `make study` | the MDDE design study of `doc/mdde_study.rst`, outside CI, with one folder per run under `build/study/` |
+| `tclsh scripts/transducer.tcl vp\|pin\|pout ...` | the open-circuit amplitude Ip / (2 pi fp Cp), the rectifier paper's maximum input power 2 Cp fp Vp^2 and its output-power equation 12, printed as `name = value` |
 
 The suite covers the rule limits of every procedure, a size sweep under Magic's
 full DRC, the strap and ring checks on cases drawn for them, and the extraction of
@@ -75,9 +78,9 @@ the ring test instances.
 |---|---|
 | `lib/` | the procedures and the rule table |
 | `cells/` | one layout script and one schematic per cell |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks and their include files, among them `transducer.inc` with the transducer of the rectifier paper's Table 2 (`xducer vp vn`), the flip inductor (`flip_inductor lx ly`) and the load (`load vrect`), each reading the corner parameters ip, fp, cp, rp, lflip, resr, cl and rl |
 | `checks/` | the strap and ring checks |
-| `scripts/` | build and picture helpers |
+| `scripts/` | build and picture helpers, the transducer script and the study driver |
 | `signoff/` | configurations, the copied lock and `pending` |
 | `tests/` | tcltest files, `cases/` written here, `fixtures/` taken from elsewhere, `faults/` |
 | `doc/` | the user guide of the primitives and the design review table |
