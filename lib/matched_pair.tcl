@@ -19,17 +19,10 @@ proc lieflip::pair_order {fingers} {
 
 proc lieflip::matched_pair {args} {
     set caller lieflip::matched_pair
-    set options [lieflip::parse_options $caller \
-        {type "" width "" length "" fingers "" name "" kit sky130A} \
-        $args {type width length fingers}]
+    set options [lieflip::row_options $caller fingers $args "device width"]
     dict with options {}
 
-    # check the parameters
-    lieflip::require_kit $kit $caller
-    set type [lieflip::device_type $caller $type]
-    lieflip::require_length $caller "device width" $width
-    lieflip::require_length $caller "gate length" $length
-    lieflip::require_rule $caller "gate length" $length gate_length_min
+    # check the finger count
     if {![string is integer -strict $fingers] || $fingers < 4 || $fingers % 4} {
         error "$caller: fingers per device must be a whole multiple of 4, not \"$fingers\", so that the ABBA units of two fingers share one centroid"
     }

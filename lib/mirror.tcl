@@ -19,17 +19,10 @@ proc lieflip::mirror_order {ratio} {
 
 proc lieflip::mirror {args} {
     set caller lieflip::mirror
-    set options [lieflip::parse_options $caller \
-        {type "" width "" length "" ratio "" name "" kit sky130A} \
-        $args {type width length ratio}]
+    set options [lieflip::row_options $caller ratio $args "unit width"]
     dict with options {}
 
-    # check the parameters
-    lieflip::require_kit $kit $caller
-    set type [lieflip::device_type $caller $type]
-    lieflip::require_length $caller "unit width" $width
-    lieflip::require_length $caller "gate length" $length
-    lieflip::require_rule $caller "gate length" $length gate_length_min
+    # check the ratio
     if {![string is integer -strict $ratio] || $ratio < 1 || $ratio > 64} {
         error "$caller: ratio must be a whole number from 1 to 64, not \"$ratio\""
     }

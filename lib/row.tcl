@@ -34,6 +34,23 @@ proc lieflip::row_finger_max {} {
     return [lieflip::to_grid [expr {2.0 * $reach}]]
 }
 
+# read the options of a row proc and check the ones that every row shares
+#
+# The count option (fingers or ratio) is left to the caller. Returns the options
+# with the device type in its short form.
+proc lieflip::row_options {caller count arguments what} {
+    set options [lieflip::parse_options $caller \
+        [dict create type "" width "" length "" $count "" name "" kit sky130A] \
+        $arguments [list type width length $count]]
+    dict with options {}
+    lieflip::require_kit $kit $caller
+    dict set options type [lieflip::device_type $caller $type]
+    lieflip::require_length $caller $what $width
+    lieflip::require_length $caller "gate length" $length
+    lieflip::require_rule $caller "gate length" $length gate_length_min
+    return $options
+}
+
 # width of each finger when a width is split into a number of fingers
 #
 # Refuses fingers off the grid, below difftap.2 or past row_finger_max.
