@@ -5,16 +5,12 @@
 # The units of two fingers around one drain are ordered ABBA, and a dummy stands at
 # both ends.
 proc lieflip::pair_order {fingers} {
-    set gates [list ""]
-    set columns [list S S]
+    set units {}
     for {set unit 0} {$unit < $fingers} {incr unit} {
         set device [expr {$unit % 4 == 0 || $unit % 4 == 3 ? "A" : "B"}]
-        lappend gates G$device G$device
-        lappend columns D$device S
+        lappend units [list G$device D$device]
     }
-    lappend gates ""
-    lappend columns S
-    return [list $gates $columns]
+    return [lieflip::row_order $units]
 }
 
 proc lieflip::matched_pair {args} {

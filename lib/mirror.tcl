@@ -6,15 +6,11 @@
 # left of centre for an odd ratio, and a dummy stands at both ends.
 proc lieflip::mirror_order {ratio} {
     set input [expr {$ratio / 2}]
-    set gates [list ""]
-    set columns [list S S]
+    set units {}
     for {set unit 0} {$unit <= $ratio} {incr unit} {
-        lappend gates IN IN
-        lappend columns [expr {$unit == $input ? "IN" : "OUT"}] S
+        lappend units [list IN [expr {$unit == $input ? "IN" : "OUT"}]]
     }
-    lappend gates ""
-    lappend columns S
-    return [list $gates $columns]
+    return [lieflip::row_order $units]
 }
 
 proc lieflip::mirror {args} {

@@ -34,6 +34,23 @@ proc lieflip::row_finger_max {} {
     return [lieflip::to_grid [expr {2.0 * $reach}]]
 }
 
+# gate and column nets of a row of two-finger units with a dummy at both ends
+#
+# Each unit is {gate drain}: two fingers of the gate net on either side of one
+# drain column, between source columns.
+proc lieflip::row_order {units} {
+    set gates [list ""]
+    set columns [list S S]
+    foreach unit $units {
+        lassign $unit gate drain
+        lappend gates $gate $gate
+        lappend columns $drain S
+    }
+    lappend gates ""
+    lappend columns S
+    return [list $gates $columns]
+}
+
 # read the options of a row proc and check the ones that every row shares
 #
 # The count option (fingers or ratio) is left to the caller. Returns the options

@@ -128,11 +128,11 @@ proc study::start {run} {
     set script "cd '$folder' && start=\$(date +%s%N); ngspice -b deck.sp > run.log 2>&1; code=\$?;\
         echo status \$code; echo nanoseconds \$((\$(date +%s%N) - start))"
     set channel [open |[list sh -c $script] r]
-    return [list $channel [clock milliseconds] $folder]
+    return [list $channel $folder]
 }
 
 # finish one run and record its figures
-proc study::finish {run channel started folder} {
+proc study::finish {run channel folder} {
     set result [read $channel]
     catch {close $channel}
     set status [expr {[regexp {status (\d+)} $result -> code] ? $code : "none"}]
@@ -195,8 +195,8 @@ proc study::main {names} {
         }
         set waiting [lindex $running 0]
         set running [lrange $running 1 end]
-        lassign $waiting run channel started folder
-        if {![study::finish $run $channel $started $folder]} {
+        lassign $waiting run channel folder
+        if {![study::finish $run $channel $folder]} {
             incr failed
         }
     }
