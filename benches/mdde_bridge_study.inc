@@ -21,16 +21,26 @@ Rsupply_ext supply_ext supply {separate_supply ? 1e-3 : 1e12}
 Vsupply supply vrect_a 0
 Xbias vrect_a 0 pb nb mdde_bias
 
+* stand-in VRECT clamp at the top of the clamp's threshold range
+*
+* It sinks up to 1 mA over about 20 mV around clamp_v, the same at every
+* temperature, which a diode model with so sharp a knee is not.
+.param clamp_v=5.1
+Bclamp vrect 0 i = 1m * (1 + tanh((v(vrect) - clamp_v) / 5m)) / 2
+
 * stand-in flip network with the off-chip inductor and the damping resistor
+*
+* Each switch is a conductance of 1 S that follows its clock smoothly. The
+* ngspice switch with hysteresis stopped runs with 'timestep too small' at clock
+* edges at loads away from 20 kohm.
 Da vp lx dflip
-Sa lx vp clk_a 0 sflip
+Bsa lx vp i = v(lx, vp) * (1e-10 + (1 + tanh((v(clk_a) - 2.5) / 0.1)) / 2)
 Db vn ly dflip
-Sb ly vn clk_b 0 sflip
+Bsb ly vn i = v(ly, vn) * (1e-10 + (1 + tanh((v(clk_b) - 2.5) / 0.1)) / 2)
 Xinductor lx ly flip_inductor
 Rdamp lx ly 10k
 Clx lx 0 10p
 Cly ly 0 10p
-.model sflip sw vt=2.5 vh=0.1 ron=1 roff=1e10
 .model dflip d is=1e-14 n=1 rs=0.5 cjo=5p
 
 * flip clocks at the zero crossings of Ip, stopped at clock_stop
@@ -50,3 +60,20 @@ Bclk clk 0 v = v(clk_run) * (time < clock_stop ? 1 : 0)
 
 * start settled, just before the flip that raises VP
 .ic v(vrect)={vinit} v(vp)={-vdrop} v(vn)={vinit + vdrop}
+
+* step marks from each clock edge until the ring has decayed
+*
+* Every corner of a PWL source is a breakpoint, so this source, which drives
+* nothing, keeps the step at 1 us or less for 60 us from each flip while the
+* maximum step between flips is coarse. It repeats every half period.
+.param marks_delay={lead > 0 ? 0.5/fp - lead : 0}
+Vmarks marks 0 pwl(
++ 0u 0 1u 1 2u 0 3u 1 4u 0 5u 1 6u 0 7u 1 8u 0 9u 1
++ 10u 0 11u 1 12u 0 13u 1 14u 0 15u 1 16u 0 17u 1 18u 0 19u 1
++ 20u 0 21u 1 22u 0 23u 1 24u 0 25u 1 26u 0 27u 1 28u 0 29u 1
++ 30u 0 31u 1 32u 0 33u 1 34u 0 35u 1 36u 0 37u 1 38u 0 39u 1
++ 40u 0 41u 1 42u 0 43u 1 44u 0 45u 1 46u 0 47u 1 48u 0 49u 1
++ 50u 0 51u 1 52u 0 53u 1 54u 0 55u 1 56u 0 57u 1 58u 0 59u 1
++ 60u 0
++ {0.5/fp} 0) r=0 td={marks_delay}
+Rmarks marks 0 1meg

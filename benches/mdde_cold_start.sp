@@ -15,11 +15,18 @@
 
 .control
 set num_threads=1
-* relax reltol and keep the trapezoidal method
+* relax reltol
 *
-* At reltol 1e-4 several corners stopped with 'timestep too small', and with the
-* gear method at 1e-3 the main gate latches settled at their metastable point.
+* At reltol 1e-4 several corners stopped with 'timestep too small'. Steps far
+* longer than a latch's own time constant can hold a latch at its metastable
+* point under either method, which the element's latch is built to avoid.
 option reltol=1e-3
+
+* tie every node to ground through 10 Gohm, at most 0.5 nA a node
+*
+* Without it, runs whose VRECT sat near the elements' supply limit stopped with
+* 'timestep too small' during a flip.
+option rshunt=1e10
 
 * charge CL from 0 V and stop at 1 V or at the last cycle
 let stop = cycles_max / fp

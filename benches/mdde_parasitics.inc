@@ -17,14 +17,16 @@ Xq_pn_reference 0 vrect_a rail_pn sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1
 * deep n-wells on VP and VN: a flip switch each, and the cold-start junction's
 * isolated p-well of each P-type element
 *
-* Each diode hangs on its own 0 V source, because the kit's diode model, with its
-* series resistance of 900e-12 ohm, returned tens of uA of rounding current when
-* its cathode sat near VRECT and it was wired to the terminal directly.
-Vdnw_switch_p vp dnw_switch_p 0
+* Each diode hangs on 1 ohm, about the spreading resistance of its well. The
+* kit's diode model has a series resistance of 900e-12 ohm. Wired to the terminal
+* directly it returned tens of uA of rounding current with its cathode near
+* VRECT, and on a 0 V source that rounding noise in the branch current failed
+* the convergence test and stopped runs with 'timestep too small'.
+Rdnw_switch_p vp dnw_switch_p 1
 Xdnw_switch_p 0 dnw_switch_p sky130_fd_pr__model__parasitic__diode_ps2dn area=3600 perim=240
-Vdnw_switch_n vn dnw_switch_n 0
+Rdnw_switch_n vn dnw_switch_n 1
 Xdnw_switch_n 0 dnw_switch_n sky130_fd_pr__model__parasitic__diode_ps2dn area=3600 perim=240
-Vdnw_cold_p vp dnw_cold_p 0
+Rdnw_cold_p vp dnw_cold_p 1
 Xdnw_cold_p 0 dnw_cold_p sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80
-Vdnw_cold_n vn dnw_cold_n 0
+Rdnw_cold_n vn dnw_cold_n 1
 Xdnw_cold_n 0 dnw_cold_n sky130_fd_pr__model__parasitic__diode_ps2dn area=400 perim=80

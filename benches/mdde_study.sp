@@ -2,6 +2,7 @@
 .param vdd=5.0
 .param cycles=4 measured=1
 .param vclock={vdd} clock_stop=1 vinit=4.6 vdrop=0.05 pulse=45u lead=0 release_delay=0 separate_supply=0
+.param max_step=5u gear=0 save=0
 
 .include transducer.inc
 .include ../cells/mdde_gates.spice
@@ -15,20 +16,36 @@
 .csparam cycles={cycles}
 .csparam measured={measured}
 .csparam lead={lead}
+.csparam max_step={max_step}
+.csparam gear={gear}
+.csparam save={save}
 
 .control
 set num_threads=1
-* relax reltol and keep the trapezoidal method
+* relax reltol
 *
-* At reltol 1e-4 several corners stopped with 'timestep too small', and with the
-* gear method at 1e-3 the main gate latches settled at their metastable point.
+* At reltol 1e-4 several corners stopped with 'timestep too small'. Steps far
+* longer than a latch's own time constant can hold a latch at its metastable
+* point under either method, which the element's latch is built to avoid.
 option reltol=1e-3
 
+* tie every node to ground through 10 Gohm, at most 0.5 nA a node
+*
+* Without it, runs whose VRECT sat near the elements' supply limit stopped with
+* 'timestep too small' during a flip.
+option rshunt=1e10
+if gear > 0
+  option method=gear
+end
+
 * run whole cycles and measure the last ones
+*
+* The maximum step holds between flips only. The step marks of the flip windows
+* keep the step at 1 us or less from each clock edge until the ring has decayed.
 let period = 1 / fp
 let stop = cycles * period
 let start = stop - measured * period
-tran 0.2u $&stop 0 1u
+tran 0.2u $&stop 0 $&max_step
 
 * split each rail current into forward and reverse, and mark the flip windows of
 * the flip switches
@@ -105,5 +122,34 @@ echo "vf1_v = $&vf1"
 echo "vf2_v = $&vf2"
 echo "flip_asym_pct = $&asym_pct"
 echo "sense_supply_ua = $&sense_ua"
+
+* find the largest mean sense supply over the whole cycles after the first
+*
+* A run that stopped early has no whole cycles to average, so it prints no
+* number for them.
+let reached = time[length(time) - 1]
+if reached < stop - 1n
+  echo "sense_supply_worst_ua = not reached"
+else
+  let cycle = 1
+  let worst = 0
+  while cycle < cycles
+    let from = cycle * period
+    let to = from + period
+    meas tran cycle_supply avg i(vsupply) from=$&from to=$&to
+    let cycle_ua = cycle_supply * 1e6
+    echo "sense_supply_cycle_$&cycle = $&cycle_ua"
+    if cycle_ua > worst
+      let worst = cycle_ua
+    end
+    let cycle = cycle + 1
+  end
+  echo "sense_supply_worst_ua = $&worst"
+end
+
+* keep the waveforms of a run that is read node by node
+if save > 0
+  write waves.raw
+end
 .endc
 .end

@@ -23,3 +23,15 @@ XN1 NM A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4
 XN2 Y A NM VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4
 XN3 NM Y VDD VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1
 .ends
+* set-reset latches with the feedback input on its own pin
+*
+* The element ties FB to the output that feeds it. The loop testbench drives FB
+* alone to open the loop.
+.subckt mdde_latch_nor S R ON OFF FB VDD VSS
+XL1 S FB OFF VDD VSS mdde_nor2
+XL2 R OFF ON VDD VSS mdde_nor2
+.ends
+.subckt mdde_latch_nand SB RB ON OFF FB VDD VSS
+XL1 SB FB ON VDD VSS mdde_nand2
+XL2 RB ON OFF VDD VSS mdde_nand2
+.ends

@@ -20,22 +20,22 @@ XSF D2 PB VRECT_A VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=4 L=16
 XM2 D2 VB X VSUB sky130_fd_pr__nfet_g5v0d10v5 W=2 L=4 m=12
 * set and release logic
 XI1 D1 SET VRECT_A VSUB mdde_schmitt
-XI2 SET SETB VRECT_A VSUB mdde_inv
 XI3 D2 FW VRECT_A VSUB mdde_schmitt
 XI4 CLK CLKB VRECT_A VSUB mdde_inv
 XG1 CLKB FW RST VRECT_A VSUB mdde_nand2
-* main gate latch
+* reset-dominant latch, ON high while the main is on
+XL SET RST ON OFF ON VRECT_A VSUB mdde_latch_nor
+XDR ON GD VRECT_A VSUB mdde_inv
+* main gate driver
 *
-* The pull-off leaves the gate a diode drop above VSUB, up to about 1.8 V at ss
-* -40 C, so the latch inverter trips high.
-XSET G SETB VRECT_A VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
-XI5P GB G VRECT_A VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=1.25 L=0.5
-XI5N GB G VSUB VSUB sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2
-XKP G GB VRECT_A VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4
-XKN G GB VSUB VSUB sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4
-* pull-off through the series diode, a diode-connected device
+* The gate has no keeper. The set device is its only pull-up and the pull-off
+* through the series diode its only pull-down, so an opened diode leaves the
+* gate floating high. The set current is a bias unit, so the gate ramps over
+* microseconds and the set comparator stays tripped until the latch has settled.
+XSL SL PB VRECT_A VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=16
+XSET G GD SL VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5
 XDS G G P VSUB sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5
-XPO P RST VSUB VSUB sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5
+XPO P GD VSUB VSUB sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5
 * gate held off without supply
 XHO VSUB VRECT_A G G sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1
 .ends

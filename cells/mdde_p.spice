@@ -19,20 +19,20 @@ XSF D2 NB VSUB VSUB sky130_fd_pr__nfet_g5v0d10v5 W=4 L=16
 XM2 D2 VB X VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 m=12
 * set and release logic
 XI1 D1 SETB VRECT_A VSUB mdde_schmitt
-XI2 SETB SET VRECT_A VSUB mdde_inv
 XI3 D2 FWB VRECT_A VSUB mdde_schmitt
 XG1 CLK FWB RSTB VRECT_A VSUB mdde_nor2
-* main gate latch
+* reset-dominant latch, OFF high while the main is off
+XL SETB RSTB ON OFF OFF VRECT_A VSUB mdde_latch_nand
+XDR OFF GD VRECT_A VSUB mdde_inv
+* main gate driver
 *
-* The pull-off leaves the gate a diode drop below VRECT_A, so the latch inverter
-* trips low.
-XSET G SET VSUB VSUB sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
-XI5P GB G VRECT_A VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2
-XI5N GB G VSUB VSUB sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2
-XKP G GB VRECT_A VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4
-XKN G GB VSUB VSUB sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4
-* pull-off through the series diode, a diode-connected device
-XPO Q RSTB VRECT_A VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5
+* The gate has no keeper. The set device is its only pull-down and the pull-off
+* through the series diode its only pull-up, so an opened diode leaves the gate
+* floating low. The set current is a bias unit, so the gate ramps over
+* microseconds and the set comparator stays tripped until the latch has settled.
+XSL SL NB VSUB VSUB sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=16
+XSET G GD SL VSUB sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5
+XPO Q GD VRECT_A VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5
 XDS G G Q Q sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5
 * gate held off without supply
 XHO G VRECT_A WELL WELL sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1

@@ -313,6 +313,40 @@ records the probes behind F1 and F2.
        Vf at the end of each pulse. The patched copies come with the bridge
        faults and do not exist yet.
 
+Probe of the MDDE latch
+-----------------------
+
+A run of the study's bridge testbench away from the rows' points, with the 5 us
+maximum step that the plan proposes between flips, was read node by node after
+the third review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - test or run that covers it
+   * - L1
+     - The N-type element's set comparator tripped without its Schmitt trigger
+       switching, and the main gate rested near 2.7 V with the latch inverter's
+       output near 1.9 V for about 1.4 ms, drawing 34 to 40 uA from VRECT_A
+       until the next clock edge. The mean supply over a cycle rose from about
+       2 uA to 9 to 17 uA in three of six cycles, and the drop stayed low, so no
+       row saw it.
+     - major
+     - The latch has exactly two stable states at every corner with a loop gain
+       well above one at its switching point, and the main gate rises only
+       through the set device. ``operate`` prints the largest per-cycle mean
+       current from VRECT_A.
+     - The loop analysis of the latch at nine corners and the sweep of Ip and RL
+       at three corners in the MDDE design study, both run. The row
+       ``sense_supply_worst`` (at most 10 uA at 10, 20 and 200 kohm) in
+       ``signoff/bridge.rows.toml`` waits for the ``operate`` bench of the
+       bridge.
+
 Retired rows
 ------------
 

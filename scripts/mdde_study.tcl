@@ -5,13 +5,29 @@ namespace eval study {
     variable workers [expr {[info exists ::env(LIEFLIP_STUDY_WORKERS)] ? $::env(LIEFLIP_STUDY_WORKERS) : 2}]
     variable includes {transducer.inc mdde_bridge_study.inc mdde_parasitics.inc}
 
-    # corners of the study: name, process, temperature, supply
+    # corners of the specification: name, process, temperature, supply
     variable corners {
+        tt_m40 tt -40 5.0
         tt_27  tt  27 5.0
+        tt_125 tt 125 5.0
         ss_m40 ss -40 4.5
+        ss_27  ss  27 4.5
         ss_125 ss 125 4.5
+        ff_m40 ff -40 5.0
+        ff_27  ff  27 5.0
         ff_125 ff 125 5.0
     }
+
+    # corners of the bridge runs
+    variable bridge_corners {tt_27 ss_m40 ss_125 ff_125}
+
+    # corners, currents and loads of the sense supply sweep
+    variable sweep_corners {tt_27 ss_m40 ff_125}
+    variable sweep_currents {200u 300u 500u 600u}
+    variable sweep_loads {10k 20k 50k 100k 200k}
+
+    # element of the study's fourth candidate, before the latch repair
+    variable former_revision 988c131
 }
 
 # print a progress line
@@ -20,29 +36,100 @@ proc study::say {text} {
     flush stdout
 }
 
-# every run: name, deck, corner, parameters, whether the parasitics stay in
+# every run: name, deck, corner, parameters, whether the parasitics stay in, and
+# the revision whose cells it takes (none for the working tree)
 proc study::runs {} {
     variable corners
+    variable bridge_corners
+    variable sweep_corners
+    variable sweep_currents
+    variable sweep_loads
+    variable former_revision
     set runs {}
     foreach {corner process temp vdd} $corners {
-        lappend runs [list dc_$corner mdde_dc.sp $corner {} 1]
-        lappend runs [list operate_$corner mdde_study.sp $corner {ip=600u rl=20k} 1]
-        lappend runs [list clock_stop_$corner mdde_study.sp $corner \
-            {ip=600u rl=20k vinit=3 clock_stop=5m cycles=4 measured=2} 1]
-        lappend runs [list cold_10k_$corner mdde_cold_start.sp $corner {ip=600u rl=10k} 1]
-        lappend runs [list cold_200k_$corner mdde_cold_start.sp $corner {ip=600u rl=200k} 1]
-        lappend runs [list cold_10k_bare_$corner mdde_cold_start.sp $corner {ip=600u rl=10k} 0]
+        lappend runs [list loop_$corner mdde_latch_loop.sp $corner {} 1 {}]
     }
+    foreach corner $bridge_corners {
+        lappend runs [list dc_$corner mdde_dc.sp $corner {} 1 {}]
+        lappend runs [list operate_$corner mdde_study.sp $corner {ip=600u rl=20k} 1 {}]
+        lappend runs [list operate_gear_$corner mdde_study.sp $corner {ip=600u rl=20k gear=1} 1 {}]
+        lappend runs [list operate_1u_$corner mdde_study.sp $corner {ip=600u rl=20k max_step=1u} 1 {}]
+        lappend runs [list operate_1u_gear_$corner mdde_study.sp $corner \
+            {ip=600u rl=20k max_step=1u gear=1} 1 {}]
+        lappend runs [list clock_stop_$corner mdde_study.sp $corner \
+            {ip=600u rl=20k vinit=3 clock_stop=5m cycles=4 measured=2} 1 {}]
+        lappend runs [list cold_10k_$corner mdde_cold_start.sp $corner {ip=600u rl=10k} 1 {}]
+        lappend runs [list cold_200k_$corner mdde_cold_start.sp $corner {ip=600u rl=200k} 1 {}]
+        lappend runs [list cold_10k_bare_$corner mdde_cold_start.sp $corner {ip=600u rl=10k} 0 {}]
+    }
+
     # sweep Ip at 20 kohm from a start near the settled VRECT, with the sense
     # circuits on their own 5 V supply, because below about 2.5 V of VRECT they
     # have none of their own
     foreach {current start} {20u 0.2 50u 0.45 100u 0.9 200u 1.75 400u 3.5} {
         lappend runs [list sweep_$current mdde_study.sp tt_27 \
-            [list ip=$current rl=20k vinit=$start cycles=8 separate_supply=1] 1]
+            [list ip=$current rl=20k vinit=$start cycles=8 separate_supply=1] 1 {}]
     }
     lappend runs [list late_release_tt_27 mdde_study.sp tt_27 \
-        {ip=600u rl=20k lead=100u release_delay=1.5u cycles=3} 1]
+        {ip=600u rl=20k lead=100u release_delay=1.5u cycles=3} 1 {}]
+
+    # sweep the sense supply over Ip and RL, and the former element at tt 27 C
+    foreach corner $sweep_corners {
+        foreach current $sweep_currents {
+            foreach load $sweep_loads {
+                lappend runs [study::supply_run supply_${corner}_${current}_$load \
+                    $corner $current $load {}]
+            }
+        }
+    }
+    foreach current $sweep_currents {
+        foreach load $sweep_loads {
+            lappend runs [study::supply_run supply_former_tt_27_${current}_$load \
+                tt_27 $current $load $former_revision]
+        }
+    }
+
+    # keep the waveforms of the former element at the rows' point, to be read
+    # node by node
+    set run [study::supply_run trace_former_tt_27 tt_27 600u 20k $former_revision]
+    lset run 3 [concat [lindex $run 3] save=1]
+    lappend runs $run
     return $runs
+}
+
+# one run of the sense supply sweep, six cycles from an estimate of the settled VRECT
+proc study::supply_run {name corner current load revision} {
+    set start [study::settled_guess [study::value $current] [study::value $load]]
+    return [list $name mdde_study.sp $corner \
+        [list ip=$current rl=$load vinit=$start cycles=6 measured=5] 1 $revision]
+}
+
+# settled VRECT of the bridge by charge balance over a half cycle
+#
+# The transducer delivers Ip / (pi fp) per half cycle. Cp takes its share from
+# the flipped voltage, about 0.63 VRECT, up to VRECT, and the load takes the
+# rest. The result is scaled to the study's runs at 600 uA and 400 uA, 20 kohm,
+# and held below the stand-in clamp.
+proc study::settled_guess {current load} {
+    set fp 200.0
+    set cp 110e-9
+    set charge [expr {$current / (acos(-1) * $fp)}]
+    set vrect [expr {0.92 * $charge / (1.0 / (2 * $fp * $load) + $cp * (1 - 0.63))}]
+    return [format %.2f [expr {min($vrect, 5.05)}]]
+}
+
+# a SPICE value with a scale suffix, as a number
+proc study::value {text} {
+    set scales {meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12}
+    foreach {suffix scale} $scales {
+        if {[regexp "^(\[0-9.\]+)$suffix\$" $text -> number]} {
+            return [expr {$number * $scale}]
+        }
+    }
+    if {[string is double -strict $text]} {
+        return $text
+    }
+    error "study: cannot read the value \"$text\""
 }
 
 # corner values by name
@@ -60,11 +147,23 @@ proc study::corner {name} {
 proc study::prepare {run} {
     variable root
     variable includes
-    lassign $run name deck corner parameters parasitics
+    lassign $run name deck corner parameters parasitics revision retry
     lassign [study::corner $corner] process temp vdd
     set folder [file join $root build study $name]
     file delete -force $folder
     file mkdir $folder
+
+    # take the cells of an earlier revision into the run's folder
+    set cells [file join $root cells]
+    if {$revision ne ""} {
+        set cells [file join $folder cells]
+        file mkdir $cells
+        foreach cell {mdde_gates mdde_bias mdde_n mdde_p} {
+            set channel [open [file join $cells $cell.spice] w]
+            puts $channel [exec git -C $root show $revision:cells/$cell.spice]
+            close $channel
+        }
+    }
 
     # copy the includes, with the parasitics left empty when they are left out
     foreach include $includes {
@@ -82,12 +181,19 @@ proc study::prepare {run} {
     set channel [open [file join $root benches $deck]]
     set text [read $channel]
     close $channel
-    set text [string map [list ../cells/ [file join $root cells]/] $text]
+    set text [string map [list ../cells/ $cells/] $text]
     set lines [split [string trimright $text \n] \n]
     if {[lindex $lines end] ne ".end"} {
         error "study: $deck does not end with .end"
     }
     set lines [lrange $lines 0 end-1]
+    if {$retry ne "" && $retry} {
+        set index [lsearch -exact $lines .control]
+        if {$index < 0} {
+            error "study: $deck has no .control line for the retry's gmin"
+        }
+        set lines [linsert $lines [expr {$index + 1}] "option gmin=1e-10"]
+    }
     lappend lines ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process" \
         ".temp $temp" ".param vdd=$vdd"
     foreach parameter $parameters {
@@ -131,7 +237,15 @@ proc study::start {run} {
     return [list $channel $folder]
 }
 
+# whether a run stopped with 'timestep too small' on its first try
+proc study::retry_needed {status log retried} {
+    return [expr {$status ne "0" && !$retried && [string match "*Timestep too small*" $log]}]
+}
+
 # finish one run and record its figures
+#
+# Return ok, problem, or retry for a first run that stopped with 'timestep too
+# small', which runs again once with gmin raised from 1e-12 to 1e-10.
 proc study::finish {run channel folder} {
     set result [read $channel]
     catch {close $channel}
@@ -146,6 +260,11 @@ proc study::finish {run channel folder} {
     close $log_channel
     lassign [study::figures $log] figures missing
     set name [lindex $run 0]
+    set retried [expr {[lindex $run 6] ne "" && [lindex $run 6]}]
+    if {[study::retry_needed $status $log $retried]} {
+        study::say "$name stopped with 'timestep too small' after $seconds s, running it again with gmin 1e-10"
+        return retry
+    }
     set problems {}
     if {$status ne "0"} {
         lappend problems "ngspice ended with status $status"
@@ -158,6 +277,9 @@ proc study::finish {run channel folder} {
     }
     set channel [open [file join $folder figures.txt] w]
     puts $channel "seconds = $seconds"
+    if {$retried} {
+        puts $channel "gmin_retry = 1"
+    }
     dict for {figure value} $figures {
         puts $channel "$figure = $value"
     }
@@ -166,7 +288,7 @@ proc study::finish {run channel folder} {
     }
     close $channel
     study::say "$name done in $seconds s[expr {[llength $problems] ? ", [join $problems {; }]" : ""}]"
-    return [expr {[llength $problems] == 0}]
+    return [expr {[llength $problems] ? "problem" : "ok"}]
 }
 
 proc study::main {names} {
@@ -196,8 +318,15 @@ proc study::main {names} {
         set waiting [lindex $running 0]
         set running [lrange $running 1 end]
         lassign $waiting run channel folder
-        if {![study::finish $run $channel $folder]} {
-            incr failed
+        switch [study::finish $run $channel $folder] {
+            retry {
+                set again [lrange [concat $run [lrepeat 7 {}]] 0 5]
+                lappend again 1
+                set queue [linsert $queue 0 $again]
+            }
+            problem {
+                incr failed
+            }
         }
     }
     study::say "[llength $runs] runs, $failed with problems"
