@@ -825,11 +825,12 @@ an eight-core machine, each ngspice run on one core.
      - none
      - 10.0
 
-The sign-off step takes about 10 s per simulated cycle here, about two thirds of
-the time at 1 us everywhere. All 132 runs of ``make study`` took about
-30 minutes with seven at a time. The review of the clamp change counted about 364
+A four-cycle run with the sign-off step takes about two thirds of the time at
+1 us everywhere, about 8 s per simulated cycle after a model load of a few
+seconds. All 132 runs of ``make study`` took 16 minutes
+with seven at a time. The review of the clamp change counted about 364
 transients for the bridge sign-off. At three cycles each and this speed that is
-about 40 s per run and 4 core-hours in all, against the 30 minutes on two cores
+about 30 s per run and 3 core-hours in all, against the 30 minutes on two cores
 that the plan allows. The extracted bridge adds the flip switches as fingers, the
 drivers, the clamp and the wiring capacitance, so its runs will be slower still.
 The run count has to fall by about an order of magnitude before the bridge fits
