@@ -125,11 +125,15 @@ echo "sense_supply_ua = $&sense_ua"
 
 * find the largest mean sense supply over the whole cycles after the first
 *
-* A run that stopped early has no whole cycles to average, so it prints no
-* number for them.
+* A run that stopped early, or that has no whole cycle after the first, prints
+* no number for them.
 let reached = time[length(time) - 1]
+let whole = cycles - 1
 if reached < stop - 1n
-  echo "sense_supply_worst_ua = not reached"
+  let whole = 0
+end
+if whole < 1
+  echo "sense_supply_worst_ua = no whole cycle after the first"
 else
   let cycle = 1
   let worst = 0

@@ -186,4 +186,8 @@ tcltest::test study-5.3 {a run that stopped before its last cycle prints no numb
     study_test::cycle_supply {1e-6 2e-6 3e-6} 3m 5
 } -result {none sense_supply_worst_ua}
 
+tcltest::test study-5.4 {a run of one cycle prints no number} -body {
+    study_test::cycle_supply {1e-6} 1m 1
+} -result {none sense_supply_worst_ua}
+
 tcltest::cleanupTests
