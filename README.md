@@ -89,7 +89,7 @@ the ring test instances.
 ## Run time
 
 `.ci/run` on a clean clone placed beside `../shared`, held to two cores with
-`taskset -c 0,1` and an empty `HOME`, ran `make check` in 46 s (run of
+`taskset -c 0,1` and an empty `HOME`, ran `make check` in 47 s (run of
 2026-12-21), so CI is far inside its 60 minutes until the bridge benches arrive.
 `make study` runs 132 simulations outside CI and took 16 minutes with seven
 at a time on eight cores (run of 2026-12-21).
