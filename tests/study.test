@@ -43,63 +43,6 @@ tcltest::test study-2.2 {an unknown corner is refused} -body {
     study::corner nokit_27
 } -returnCodes error -result {study: no corner nokit_27}
 
-tcltest::test study-3.1 {a prepared deck ends with the corner and the run's parameters} -setup {
-    set saved [array get ::env PDK_ROOT]
-    set ::env(PDK_ROOT) /opt/pdk
-} -body {
-    set folder [study::prepare {study_test_prepare mdde_study.sp ss_m40 {ip=20u} 0}]
-    set channel [open [file join $folder deck.sp]]
-    set lines [split [string trim [read $channel]] \n]
-    close $channel
-    set channel [open [file join $folder mdde_parasitics.inc]]
-    set parasitics [string trim [read $channel]]
-    close $channel
-    file delete -force $folder
-    list [lrange $lines end-4 end] [string match {*left out} $parasitics] \
-        [expr {[lsearch -glob $lines {*../cells/*}] < 0}]
-} -cleanup {
-    array set ::env $saved
-} -result {{{.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss} {.temp -40} {.param vdd=4.5} {.param ip=20u} .end} 1 1}
-
-tcltest::test study-3.3 {a retry raises gmin at the top of the control block} -setup {
-    set saved [array get ::env PDK_ROOT]
-    set ::env(PDK_ROOT) /opt/pdk
-} -body {
-    set folder [study::prepare {study_test_retry mdde_study.sp tt_27 {} 1 {} 1}]
-    set channel [open [file join $folder deck.sp]]
-    set lines [split [read $channel] \n]
-    close $channel
-    file delete -force $folder
-    set index [lsearch -exact $lines .control]
-    list [lindex $lines [expr {$index + 1}]] [llength [lsearch -all -glob $lines "option gmin=*"]]
-} -cleanup {
-    array set ::env $saved
-} -result {{option gmin=1e-10} 1}
-
-tcltest::test study-3.4 {a first run has no gmin line} -setup {
-    set saved [array get ::env PDK_ROOT]
-    set ::env(PDK_ROOT) /opt/pdk
-} -body {
-    set folder [study::prepare {study_test_first mdde_study.sp tt_27 {} 1 {}}]
-    set channel [open [file join $folder deck.sp]]
-    set lines [split [read $channel] \n]
-    close $channel
-    file delete -force $folder
-    llength [lsearch -all -glob $lines "option gmin=*"]
-} -cleanup {
-    array set ::env $saved
-} -result 0
-
-tcltest::test study-3.5 {only a first run that stopped with 'timestep too small' runs again} -body {
-    set stopped "doAnalyses: TRAN:  Timestep too small; time = 0.02"
-    list [study::retry_needed 1 $stopped 0] [study::retry_needed 1 $stopped 1] \
-        [study::retry_needed 0 $stopped 0] [study::retry_needed 1 "Error: no such vector" 0]
-} -result {1 0 0 0}
-
-tcltest::test study-3.2 {a run with an unknown name is refused} -body {
-    study::main {nokit_run}
-} -returnCodes error -result {study: unknown run among nokit_run}
-
 tcltest::test study-2.3 {every sweep point has a run at each sweep corner and for the former element, which also has a trace run} -body {
     set names [lmap run [study::runs] {lindex $run 0}]
     set missing {}
@@ -119,6 +62,65 @@ tcltest::test study-2.3 {every sweep point has a run at each sweep corner and fo
 tcltest::test study-2.4 {the loop analysis runs at every corner of the specification} -body {
     lsort [lmap run [study::runs] {expr {[string match loop_* [lindex $run 0]] ? [lindex $run 2] : [continue]}}]
 } -result {ff_125 ff_27 ff_m40 ss_125 ss_27 ss_m40 tt_125 tt_27 tt_m40}
+
+tcltest::test study-3.1 {a prepared deck ends with the corner and the run's parameters} -setup {
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) /opt/pdk
+} -body {
+    set folder [study::prepare {study_test_prepare mdde_study.sp ss_m40 {ip=20u} 0}]
+    set channel [open [file join $folder deck.sp]]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set channel [open [file join $folder mdde_parasitics.inc]]
+    set parasitics [string trim [read $channel]]
+    close $channel
+    file delete -force $folder
+    list [lrange $lines end-4 end] [string match {*left out} $parasitics] \
+        [expr {[lsearch -glob $lines {*../cells/*}] < 0}]
+} -cleanup {
+    array set ::env $saved
+} -result {{{.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss} {.temp -40} {.param vdd=4.5} {.param ip=20u} .end} 1 1}
+
+tcltest::test study-3.2 {a run with an unknown name is refused} -body {
+    study::main {nokit_run}
+} -returnCodes error -result {study: unknown run among nokit_run}
+
+# prepare a run's deck, and return its lines after removing the folder
+proc study_test::prepared_deck {run} {
+    set folder [study::prepare $run]
+    set channel [open [file join $folder deck.sp]]
+    set lines [split [read $channel] \n]
+    close $channel
+    file delete -force $folder
+    return $lines
+}
+
+tcltest::test study-3.3 {a retry raises gmin at the top of the control block} -setup {
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) /opt/pdk
+} -body {
+    set lines [study_test::prepared_deck {study_test_retry mdde_study.sp tt_27 {} 1 {} 1}]
+    set index [lsearch -exact $lines .control]
+    list [lindex $lines [expr {$index + 1}]] [llength [lsearch -all -glob $lines "option gmin=*"]]
+} -cleanup {
+    array set ::env $saved
+} -result {{option gmin=1e-10} 1}
+
+tcltest::test study-3.4 {a first run has no gmin line} -setup {
+    set saved [array get ::env PDK_ROOT]
+    set ::env(PDK_ROOT) /opt/pdk
+} -body {
+    llength [lsearch -all -glob [study_test::prepared_deck {study_test_first mdde_study.sp tt_27 {} 1 {}}] \
+        "option gmin=*"]
+} -cleanup {
+    array set ::env $saved
+} -result 0
+
+tcltest::test study-3.5 {only a first run that stopped with 'timestep too small' runs again} -body {
+    set stopped "doAnalyses: TRAN:  Timestep too small; time = 0.02"
+    list [study::retry_needed 1 $stopped 0] [study::retry_needed 1 $stopped 1] \
+        [study::retry_needed 0 $stopped 0] [study::retry_needed 1 "Error: no such vector" 0]
+} -result {1 0 0 0}
 
 tcltest::test study-4.1 {scaled values are read} -body {
     list [study::value 600u] [study::value 20k] [study::value 1meg] [study::value 0.5]
@@ -146,7 +148,7 @@ proc study_test::cycle_supply {means stop cycles} {
     set deck [read $channel]
     close $channel
     set first [string first "* find the largest mean sense supply" $deck]
-    set last [string first ".endc" $deck]
+    set last [string first "* keep the waveforms" $deck]
     if {$first < 0 || $last < $first} {
         error "study.test: the per-cycle supply measure is not in mdde_study.sp"
     }
