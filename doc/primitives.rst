@@ -99,6 +99,64 @@ switch test instances to that at every corner of the primitives configuration.
 The isolated p-well that the flip switches of the bridge need is not an option
 yet.
 
+Junctions for the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``lieflip::switch_junctions`` takes the options of ``lieflip::power_switch``,
+refuses the same values with the same messages under its own name, and draws
+nothing. It returns the finger count and the junction areas and perimeters per
+finger of the switch that ``lieflip::power_switch`` would draw with those options.
+You write the switch in a schematic as one instance of one finger, with ``W`` the
+finger width, ``m`` the finger count and these four values, so that ``m`` times
+each value is the drawn total.
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - meaning
+     - unit
+   * - ``fingers``
+     - finger count, the ``m`` of the instance
+     -
+   * - ``ad``
+     - drain area per finger
+     - um2
+   * - ``as``
+     - source area per finger
+     - um2
+   * - ``pd``
+     - drain perimeter per finger
+     - um
+   * - ``ps``
+     - source perimeter per finger
+     - um
+
+The values follow Magic's extraction. Each source or drain column has the area of
+its width times the finger width and the perimeter of its whole outline, gate
+edges included. The source columns are the even ones counted from the left end
+and the drain columns the odd ones, so with an even finger count both end columns
+are source, and with an odd count the source and the drain hold one each. The
+totals of each side are divided by the finger count and rounded to 1e-4. For the
+flip switch of the bridge you get:
+
+::
+
+   % lieflip::switch_junctions -type nfet_g5v0d10v5 -width 2000 -finger 25 -length 0.5 -current 5
+   fingers 80 ad 3.5 as 3.5906 pd 25.28 ps 25.9122
+
+which you write as
+
+::
+
+   XM1 D G S B sky130_fd_pr__nfet_g5v0d10v5 W=25 L=0.5 m=80 ad=3.5 as=3.5906 pd=25.28 ps=25.9122
+
+A drawn switch or diode records the same four values as the cell properties
+``lieflip_ad``, ``lieflip_as``, ``lieflip_pd`` and ``lieflip_ps``, next to
+``lieflip_fingers``. To compare them with an extracted netlist, add up the
+junctions of the nets D and S. Magic writes the drain and the source of each
+device in either order, so the ``ad`` column alone mixes both nets.
+
 Diode-connected MOS
 -------------------
 

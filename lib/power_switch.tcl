@@ -4,6 +4,8 @@ namespace eval lieflip {
     variable device_layers [dict create \
         nfet_g5v0d10v5 {diff mvndiff diffc mvndc tap mvpsd tapc mvpsc well ""} \
         pfet_g5v0d10v5 {diff mvpdiff diffc mvpdc tap mvnsd tapc mvnsc well nwell}]
+    variable switch_options {type "" width "" finger "" length "" current "" straps metal2 \
+        name "" kit sky130A}
 }
 
 # device type from a short or a full kit name
@@ -34,10 +36,17 @@ proc lieflip::finger_max {} {
 
 proc lieflip::power_switch {args} {
     set caller lieflip::power_switch
-    set options [lieflip::parse_options $caller \
-        {type "" width "" finger "" length "" current "" straps metal2 name "" kit sky130A} \
-        $args {type width finger length current}]
+    set options [lieflip::parse_options $caller $lieflip::switch_options $args \
+        {type width finger length current}]
     return [lieflip::switch_cell $caller $options 0]
+}
+
+# junctions per finger of a power switch, drawing nothing
+proc lieflip::switch_junctions {args} {
+    set caller lieflip::switch_junctions
+    set options [lieflip::parse_options $caller $lieflip::switch_options $args \
+        {type width finger length current}]
+    return [lieflip::switch_junction_sizes [lieflip::switch_plan $caller $options 0]]
 }
 
 proc lieflip::diode_mos {args} {
@@ -60,8 +69,8 @@ proc lieflip::diode_mos {args} {
     return [lieflip::switch_cell $caller $options 1]
 }
 
-# draw a power switch, or with diode set a diode-connected device
-proc lieflip::switch_cell {caller options diode} {
+# check the parameters of a switch or diode and work out its geometry
+proc lieflip::switch_plan {caller options diode} {
     dict with options {}
 
     # check the parameters
@@ -114,6 +123,7 @@ proc lieflip::switch_cell {caller options diode} {
     for {set k 0} {$k <= $fingers} {incr k} {
         lappend columns [expr {$first + $k * $pitch}]
     }
+    set gates [lmap column [lrange $columns 0 end-1] {expr {$column + $source_drain / 2.0}}]
     set last [lindex $columns end]
     set diff_left [expr {$first - $half_contact - 0.06}]
     set diff_right [expr {$last + $half_contact + 0.06}]
@@ -134,6 +144,7 @@ proc lieflip::switch_cell {caller options diode} {
         [lieflip::rules::cut_length via1 $via1_rows] + 2 * $inset)}]]
 
     # size the straps, and the via2 band of a stacked strap
+    set via2_inset [lieflip::rules::get m3_over_via2]
     set strap_density 0.0
     foreach layer $straps {
         set strap_density [expr {$strap_density + [lieflip::rules::density $layer]}]
@@ -145,7 +156,6 @@ proc lieflip::switch_cell {caller options diode} {
     } else {
         # split a stacked strap into a via1 band and a via2 band, because Magic
         # cannot stack via2 on via1
-        set via2_inset [lieflip::rules::get m3_over_via2]
         set strap_length [expr {$last - $first + $column_width - 2 * $via2_inset}]
         set via2_along [lieflip::rules::cuts via2 $strap_length]
         set via2_needed [expr {int(ceil($current / [lieflip::rules::via_current via2] - 1e-9))}]
@@ -166,13 +176,55 @@ proc lieflip::switch_cell {caller options diode} {
     set diff_top [expr {$diff_bottom + $finger}]
     set top_tie [expr {$diff_top + [lieflip::rules::get mv_ndiff_to_ptap]}]
 
+    # collect the plan
+    set plan [dict create]
+    foreach key {name type finger length current straps fingers column_width contact \
+            half_contact first last columns gates diff_left diff_right bar_right tie_right \
+            inset via1_band via2_inset strap_width tie_height bottom_tie bar diff_bottom \
+            diff_top top_tie} {
+        dict set plan $key [set $key]
+    }
+    return $plan
+}
+
+# junction areas and perimeters per finger of a planned switch
+#
+# Magic gives each device an equal share of every source and drain column that it
+# touches, gate edges included in the perimeter, so the totals are the sums over
+# the even (source) and odd (drain) columns.
+proc lieflip::switch_junction_sizes {plan} {
+    dict with plan {}
+
+    # add up the columns
+    set totals [dict create as 0.0 ps 0.0 ad 0.0 pd 0.0]
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set left [expr {$k == 0 ? $diff_left : [lindex $gates $k-1] + $length}]
+        set right [expr {$k == $fingers ? $diff_right : [lindex $gates $k]}]
+        set span [expr {$right - $left}]
+        set side [expr {$k % 2 ? "d" : "s"}]
+        dict set totals a$side [expr {[dict get $totals a$side] + $span * $finger}]
+        dict set totals p$side [expr {[dict get $totals p$side] + 2 * ($span + $finger)}]
+    }
+
+    # share them out per finger
+    set sizes [dict create fingers $fingers]
+    foreach key {ad as pd ps} {
+        dict set sizes $key [expr {round([dict get $totals $key] / $fingers * 1e4) / 1e4}]
+    }
+    return $sizes
+}
+
+# draw a power switch, or with diode set a diode-connected device
+proc lieflip::switch_cell {caller options diode} {
+    set plan [lieflip::switch_plan $caller $options $diode]
+    dict with plan {}
+
     set layers [dict get $lieflip::device_layers $type]
     lieflip::new_cell $name
 
     # draw the diffusion and the gate fingers
     lieflip::paint_um [dict get $layers diff] $diff_left $diff_bottom $diff_right $diff_top
-    for {set k 0} {$k < $fingers} {incr k} {
-        set gate_left [expr {[lindex $columns $k] + $source_drain / 2.0}]
+    foreach gate_left $gates {
         lieflip::paint_um poly $gate_left $bar [expr {$gate_left + $length}] \
             [expr {$diff_top + [lieflip::rules::get poly_endcap]}]
     }
@@ -271,6 +323,12 @@ proc lieflip::switch_cell {caller options diode} {
     property lieflip_rated_current_ma $current
     property lieflip_fingers $fingers
     property lieflip_straps $straps
+
+    # record the junctions for the schematic
+    set sizes [lieflip::switch_junction_sizes $plan]
+    foreach key {ad as pd ps} {
+        property lieflip_$key [dict get $sizes $key]
+    }
     select top cell
     return [list $name $ports]
 }

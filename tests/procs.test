@@ -549,4 +549,211 @@ test procs-drc-2.7 {large open n-well ring is clean} -body {
     drc_errors $name
 } -result 0
 
+# Power switch junctions
+
+# junction sizes of a 10 um NMOS switch of two 5 um fingers, with any option replaced
+proc sample_junctions {args} {
+    return [lieflip::switch_junctions -type nfet_g5v0d10v5 -width 10 -finger 5 -length 0.5 \
+        -current 1 {*}$args]
+}
+
+# extract a drawn cell in a scratch folder and return its netlist
+proc extracted_netlist {cell} {
+    set work [makeDirectory junctions_$cell]
+    load $cell -silent
+    extract path $work
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice cthresh infinite
+    ext2spice -p $work -o [file join $work $cell.spice]
+    set channel [open [file join $work $cell.spice]]
+    set netlist [read $channel]
+    close $channel
+    removeDirectory junctions_$cell
+    return $netlist
+}
+
+# junction area and perimeter of the nets D and S, summed over a netlist's devices
+#
+# Magic writes a device's drain and source in either order, so the ad of one device
+# can belong to net S. Summing the ad column alone gives neither net's total.
+proc net_totals {netlist} {
+    set totals [dict create D {0.0 0.0} S {0.0 0.0}]
+    foreach line [split $netlist \n] {
+        if {![regexp {^X\S+ (\S+) \S+ (\S+) \S+ sky130_fd_pr__\S+ (.*)$} $line -> drain source values]} {
+            continue
+        }
+        set values [string map {= " "} $values]
+        foreach net [list $drain $source] side {d s} {
+            lassign [dict get $totals $net] area perimeter
+            dict set totals $net [list [expr {$area + [dict get $values a$side]}] \
+                [expr {$perimeter + [dict get $values p$side]}]]
+        }
+    }
+    return $totals
+}
+
+# compare the finger count times each size with the totals of D and S
+#
+# Each size is rounded to 1e-4, so the totals may differ by half of that per finger.
+proc junctions_against {sizes totals} {
+    set fingers [dict get $sizes fingers]
+    set tolerance [expr {$fingers * 0.5e-4 + 1e-6}]
+    set mismatches {}
+    foreach {net keys} {D {ad pd} S {as ps}} {
+        foreach key $keys total [dict get $totals $net] {
+            set drawn [expr {$fingers * [dict get $sizes $key]}]
+            if {abs($drawn - $total) > $tolerance} {
+                lappend mismatches "$fingers x $key is [format %.4f $drawn], $net has [format %.4f $total]"
+            }
+        }
+    }
+    if {[llength $mismatches]} {
+        return [join $mismatches {; }]
+    }
+    return match
+}
+
+# draw a switch, extract it and compare its nets with switch_junctions
+proc junctions_of_drawn {name args} {
+    lieflip::power_switch {*}$args -name $name
+    return [junctions_against [lieflip::switch_junctions {*}$args] \
+        [net_totals [extracted_netlist $name]]]
+}
+
+# The totals are those of nets D and S in the extracted netlist of switch_n_test.
+test procs-junctions-1.1 {the 8-finger NMOS test switch gives its extracted totals} -body {
+    junctions_against [sample_junctions -width 40 -current 3] {D {16 46.4} S {17.45 56.98}}
+} -result match
+
+test procs-junctions-1.2 {the 8-finger NMOS test switch gives its sizes per finger} -body {
+    sample_junctions -width 40 -current 3
+} -result {fingers 8 ad 2.0 as 2.1813 pd 5.8 ps 7.1225}
+
+test procs-junctions-1.3 {the 8-finger NMOS test switch matches its own extraction} -body {
+    junctions_of_drawn procs_junctions_n_test -type nfet_g5v0d10v5 -width 40 -finger 5 \
+        -length 0.5 -current 3
+} -result match
+
+# The totals are those of nets D and S in the extracted netlist of switch_p_test.
+test procs-junctions-1.4 {the 8-finger PMOS test switch gives its extracted totals} -body {
+    junctions_against [sample_junctions -type pfet_g5v0d10v5 -width 80 -finger 10 -current 2 \
+        -straps {metal2 metal3}] {D {16.4 83.28} S {19.3 103.86}}
+} -result match
+
+# With an odd count the source and the drain each hold one end column.
+test procs-junctions-1.5 {an odd finger count shares the end columns between source and drain} -body {
+    sample_junctions -width 25
+} -result {fingers 5 ad 0.845 as 0.845 pd 6.338 ps 6.338}
+
+test procs-junctions-1.6 {an NMOS of five fingers matches its extraction} -body {
+    junctions_of_drawn procs_junctions_n_odd -type nfet_g5v0d10v5 -width 25 -finger 5 \
+        -length 0.5 -current 1
+} -result match
+
+test procs-junctions-1.7 {a PMOS of three fingers matches its extraction} -body {
+    junctions_of_drawn procs_junctions_p_odd -type pfet_g5v0d10v5 -width 15 -finger 5 \
+        -length 0.5 -current 1
+} -result match
+
+test procs-junctions-1.8 {a switch of one finger matches its extraction} -body {
+    junctions_of_drawn procs_junctions_n_one -type nfet_g5v0d10v5 -width 5 -finger 5 \
+        -length 0.5 -current 1
+} -result match
+
+# At 5 mA over 80 fingers the columns are at their narrowest, and the end columns are
+# then 0.005 um wider than the inner ones.
+test procs-junctions-1.9 {the bridge's flip switch gives its sizes per finger} -body {
+    sample_junctions -width 2000 -finger 25 -current 5
+} -result {fingers 80 ad 3.5 as 3.5906 pd 25.28 ps 25.9122}
+
+test procs-junctions-1.10 {the bridge's flip switch matches its extraction} -body {
+    junctions_of_drawn procs_junctions_flip -type nfet_g5v0d10v5 -width 2000 -finger 25 \
+        -length 0.5 -current 5
+} -result match
+
+test procs-junctions-1.11 {junction sizes draw no cell} -body {
+    set before [cellname list allcells]
+    sample_junctions -name procs_junctions_none
+    expr {[cellname list allcells] eq $before}
+} -result 1
+
+# Power switch junction refusals
+
+test procs-junctions-2.1 {gate length below hvpoly.13 is refused} -body {
+    refused sample_junctions -length 0.495
+} -returnCodes error -result {lieflip::switch_junctions: gate length 0.495 um is below the 0.5 um of hvpoly.13}
+
+test procs-junctions-2.2 {off-grid finger width is refused} -body {
+    refused sample_junctions -finger 5.0025
+} -returnCodes error -match glob -result {*finger width 5.0025 um is off the 0.005 um grid*}
+
+test procs-junctions-2.3 {finger width past finger_max is refused} -body {
+    set finger [format %.3f [expr {[lieflip::finger_max] + 0.005}]]
+    refused sample_junctions -width $finger -finger $finger
+} -returnCodes error -match glob -result {*finger width 27.705 um is above 27.7 um*LU.2*}
+
+test procs-junctions-2.4 {total width that is not a whole number of fingers is refused} -body {
+    refused sample_junctions -width 12
+} -returnCodes error -match glob -result {*total width 12 um is not a whole number of 5 um fingers*}
+
+test procs-junctions-2.5 {zero rated current is refused} -body {
+    refused sample_junctions -current 0
+} -returnCodes error -match glob -result {*rated current must be a positive number in mA, not "0"*}
+
+test procs-junctions-2.6 {metal1 straps are refused} -body {
+    refused sample_junctions -straps metal1
+} -returnCodes error -match glob -result {*straps must be metal2 or {metal2 metal3}, not "metal1"*}
+
+test procs-junctions-2.7 {unknown device type is refused} -body {
+    refused sample_junctions -type nfet_thick
+} -returnCodes error -match glob -result {*device type nfet_thick is not one of nfet_g5v0d10v5, pfet_g5v0d10v5*}
+
+test procs-junctions-2.8 {unknown option is refused} -body {
+    refused sample_junctions -fingers 2
+} -returnCodes error -match glob -result {*unknown option -fingers*}
+
+test procs-junctions-2.9 {missing required option is refused} -body {
+    refused lieflip::switch_junctions -type nfet_g5v0d10v5 -width 10 -finger 5 -length 0.5
+} -returnCodes error -match glob -result {*option -current is required*}
+
+test procs-junctions-2.10 {odd option count is refused} -body {
+    refused sample_junctions -name
+} -returnCodes error -match glob -result {*options come in -name value pairs*}
+
+test procs-junctions-2.11 {wrong kit is refused} -body {
+    refused sample_junctions -kit nokit
+} -returnCodes error -match glob -result {*kit nokit is not supported*}
+
+# Junction properties of drawn cells
+
+# junction properties of a drawn cell in the order of switch_junctions
+proc recorded_junctions {cell} {
+    load $cell -silent
+    set recorded [dict create fingers [property lieflip_fingers]]
+    foreach key {ad as pd ps} {
+        dict set recorded $key [property lieflip_$key]
+    }
+    return $recorded
+}
+
+test procs-junctions-3.1 {a drawn switch records the sizes of switch_junctions} -body {
+    set options {-type pfet_g5v0d10v5 -width 25 -finger 5 -length 0.5 -current 1}
+    lieflip::power_switch {*}$options -name procs_junctions_recorded
+    set recorded [recorded_junctions procs_junctions_recorded]
+    set expected [lieflip::switch_junctions {*}$options]
+    expr {$recorded eq $expected ? "match" : "recorded $recorded, switch_junctions $expected"}
+} -result match
+
+# A diode differs from a switch only in its gate wiring, so its diffusion is the same.
+test procs-junctions-3.2 {a drawn diode records the sizes of the same switch} -body {
+    lieflip::diode_mos -type nfet_g5v0d10v5 -width 20 -fingers 4 -length 0.5 -current 0.6 \
+        -name procs_junctions_diode
+    set recorded [recorded_junctions procs_junctions_diode]
+    set expected [sample_junctions -width 20 -current 0.6]
+    expr {$recorded eq $expected ? "match" : "recorded $recorded, switch_junctions $expected"}
+} -result match
+
 cleanupTests
