@@ -4,10 +4,11 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := $(basename $(notdir $(wildcard cells/*.tcl)))
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
-CONFIGS := primitives bridge bridge_schematic monitor monitor_schematic
+CONFIGS := primitives bridge_ci monitor monitor_schematic
+FULL_CONFIGS := $(CONFIGS) bridge bridge_schematic
 LIBRARY := $(wildcard lib/*.tcl) scripts/build_cell.tcl
 
-.PHONY: all layouts test straps rings signoff check pictures characterise study clean
+.PHONY: all layouts test straps rings signoff signoff-full check pictures characterise study bridge-study clean
 
 all: layouts
 
@@ -32,9 +33,17 @@ straps: layouts
 rings: layouts
 	LIEFLIP_RING_CELLS="$(CELLS)" LIEFLIP_RING_PATH=build/mag $(MAGIC) checks/rings.tcl </dev/null
 
-# sign off every configuration, each one whole
+# sign off every configuration of the check, each one whole
 signoff: layouts
 	@status=0; for config in $(CONFIGS); do \
+		signoff run signoff/$$config.toml || status=1; \
+	done; exit $$status
+
+# run the tests and sign off every configuration, the nine-corner bridge too,
+# before a release
+signoff-full: layouts
+	@status=0; $(MAKE) --no-print-directory -k -j1 test straps rings || status=1; \
+	for config in $(FULL_CONFIGS); do \
 		signoff run signoff/$$config.toml || status=1; \
 	done; exit $$status
 

@@ -9,8 +9,8 @@
 * ground would bypass the bridge. Keep the pad capacitors, because without a
 * path to ground from each terminal the transient stops with 'timestep too
 * small' while the bridge is off.
-.subckt xducer vp vn ip={ip} fp={fp} cp={cp} rp={rp} cpad=10p
-Ip vn vp sin(0 {ip} {fp})
+.subckt xducer vp vn ip={ip} fp={fp} cp={cp} rp={rp} cpad=10p delay=0
+Ip vn vp sin(0 {ip} {fp} {delay})
 Cp vp vn {cp}
 Rp vp vn {rp}
 Cpad_p vp 0 {cpad}
