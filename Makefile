@@ -60,6 +60,10 @@ characterise: layouts
 study:
 	tclsh scripts/mdde_study.tcl
 
+# run the bridge study of the switch size, low supply and time step, outside CI
+bridge-study:
+	tclsh scripts/bridge_study.tcl
+
 # render the layout pictures of the user guide
 pictures: layouts
 	@mkdir -p doc/images

@@ -1,7 +1,13 @@
 * MDDE bridge in operation, clocked and settled
 .param vdd=5.0
 .param cycles=2 max_step=5u save=0 settle=5u vclock={vdd}
-.param vinit={rl < 15k ? 3.6 : (rl < 50k ? 4.6 : 5.0)} vdrop=0.05
+.param vdrop=0.05
+
+* start VRECT near where each load settles
+*
+* A start from 5.0 V at 200 kohm stopped with 'timestep too small' within the
+* first 0.2 us at ss -40 C, where starts from 4.6 and 4.8 V ran.
+.param vinit={rl < 15k ? 3.6 : (rl < 50k ? 4.6 : 4.8)}
 
 .include transducer.inc
 .include ../cells/mdde_gates.spice
@@ -70,11 +76,13 @@ Rmarks marks 0 1meg
 
 .control
 set num_threads=1
-* hold reltol at 1e-4
+* hold reltol at 1e-4 and abstol at 0.1 nA
 *
-* At 1e-3 the per-cycle mean of the supply current read up to 6.0 uA where runs
-* at 1e-4 and at a 0.2 us step read 2.5 uA.
-option reltol=1e-4
+* At reltol 1e-3 the per-cycle mean of the supply current read up to 6.0 uA
+* where runs at 1e-4 and at a 0.2 us step read 2.5 uA. At the default abstol of
+* 1 pA the current of an element ammeter near zero failed the convergence test
+* and stopped the run with 'timestep too small' at ss -40 C, 200 kohm.
+option reltol=1e-4 abstol=1e-10
 option rshunt=1e10
 
 * run whole cycles

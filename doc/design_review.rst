@@ -1,15 +1,17 @@
 Design review
 =============
 
-The plan of the bias-flip bridge was reviewed three times before any of the bridge
-was designed. The first review led to the changes listed as R1 to R10. The second
-read the plan with its VRECT limiter and found S1 to S5, after which the limiter
-became a shunt clamp and the MDDE sensing rule changed. The third read the clamp
-and the new sensing rules and found F1 to F5. The reviews worked cases by hand and
-with short probes on the kit's models, as the plan's design review describes. No
-case has been simulated on the bridge yet, because the bridge and its benches do
-not exist. The MDDE design study simulates the elements with a stand-in flip
-network, and the rows below point at its runs where they apply.
+The plan of the bias-flip bridge was reviewed before any of the bridge was
+designed, and again after each change. The first review led to the changes
+listed as R1 to R10. The second read the plan with its VRECT limiter and found S1
+to S5, after which the limiter became a shunt clamp and the MDDE sensing rule
+changed. The review of the shunt clamp read the clamp and the new sensing rules
+and found F1 to F5, and the third review read the plan after the MDDE design
+study and found T1 to T5. The reviews worked cases by hand and with short probes on the kit's models. The MDDE
+design study simulates the elements with a stand-in flip network, and the bridge
+schematic (``cells/mdde_bridge.spice``) with its ``operate`` bench now runs the
+flip network of the plan. Neither has a layout yet, so no row below has been run
+on an extracted netlist.
 
 Every finding keeps the test or run that covers it in its last column. Where that
 test belongs to a part that is not built yet, the entry names the part and says
@@ -54,10 +56,12 @@ First review
      - A bootstrap driver per switch, referenced to its source and fed from
        VRECT_A, with ground-referenced clock inputs and a pull-down that holds
        the switch off without supply.
-     - ``operate`` prints the lowest gate-source voltage of the conducting switch
-       while the inductor carries more than 1 mA, and the highest V(LX) - V(VP)
-       and V(LY) - V(VN), at ss -40 C and tt 27 C. Built with the flip network
-       (release 0.2), and does not exist yet.
+     - ``operate`` prints the highest V(LX) - V(VP) and V(LY) - V(VN) as
+       ``lx_over_vp_v`` and ``ly_over_vn_v`` at every corner it runs. The
+       lowest gate-source voltage of the conducting switch needs the inner gate
+       net, so the bridge study reads it from the saved waveforms of the
+       schematic at tt 27 C and ss -40 C (``doc/bridge.rst``). On the extracted
+       netlist it comes with the stress post script of bridge step 3.
    * - R3
      - The off switch's gate at 0 V sees its source at VRECT + VD. When a
        steering junction blocks, LX or LY rings near 4 MHz up to 7.0 to 8.1 V
@@ -94,12 +98,15 @@ First review
      - The schematic writes each switch finger by finger with the ``ad``,
        ``as``, ``pd`` and ``ps`` that the layout proc draws. The p-well spreading
        resistance is estimated by hand and added where it exceeds 0.5 ohm.
-     - Vf from ``operate`` in both views at tt 27 C against the damped LC
-       estimate, and a 50 mA DC sweep of one switch junction in both netlists.
-       Built with the flip switch, which needs the isolated p-well option of
-       ``lieflip::power_switch`` (release 0.2), and does not exist yet. The power
-       switch test instances of release 0.1 already have finger-by-finger
-       schematics, which LVS holds to the layout.
+     - Each switch is one instance of one 25 um finger with ``m = 40`` and the
+       junction sizes that ``lieflip::switch_junctions`` gives for the proc
+       call. A DC sweep of one switch's drain junction, with its gate on its
+       source as the driver holds it, on the schematic gave 0.61, 0.71, 0.77
+       and 0.80 V at 1, 10, 30 and 50 mA at tt 27 C (0.90 V at 50 mA at
+       ss -40 C, 0.67 V at ff 125 C). Vf from ``operate`` at tt 27 C on the
+       schematic is set beside the damped LC estimate in ``doc/bridge.rst``.
+       Both comparisons on the extracted netlist come with the bridge layout,
+       and with it the hand estimate of the p-well spreading resistance.
    * - R6
      - Cold start at ss -40 C and 10 kohm runs through the p+ drain of the P-type
        main in its n-well, which is a vertical PNP with a forward gain near 16.
@@ -217,8 +224,10 @@ rule.
      - major
      - No flip is skipped. ``operate`` also prints the worst asymmetry over every
        whole cycle after the first.
-     - ``flip_symmetry_worst`` at most 10% of VRECT at 20 kohm on every corner.
-       Built with the flip network and ``operate``, and does not exist yet.
+     - ``flip_symmetry_worst`` at most 10% of VRECT at 20 kohm, held on the
+       schematic in ``bridge_ci`` at four corners and in ``bridge_schematic``
+       at nine, and met there (``doc/bridge.rst``). The post-extraction item
+       waits for the bridge layout.
    * - S5
      - The control device senses forward bias at about 0.9 V at ss -40 C, but the
        cold-start junction and the flip switch's deep n-well clamp the terminal
@@ -307,11 +316,95 @@ records the probes behind F1 and F2.
      - Both releases act through one pull-off device with the diode in series.
        Vf is read at the end of each clock pulse, so a missing flip prints an
        unflipped voltage.
-     - Both patched copies through ``operate`` at tt 27 C, each printing a
-       figure. The MDDE schematics of the design study already release through
-       one pull-off device with the diode in series, and the study's bench reads
-       Vf at the end of each pulse. The patched copies come with the bridge
-       faults and do not exist yet.
+     - Both patched copies of the schematic ran once through ``operate`` at
+       tt 27 C, and each printed its figures. With the series diode opened in
+       both element types the reverse charge was 100.1%, and with switch B's
+       gate tied to its source Vf1 read 4.06 V, the unflipped voltage, and the
+       asymmetry 76.0%. The fault entries come with the layouts.
+
+Third review
+------------
+
+The third review read the plan after the MDDE design study, with the study's
+schematics, its testbench and the locked specification, and worked by hand
+calculation. T1 rests on the study's measured run times, and T2 on the charge
+balance of a junction bridge over a half cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - id
+     - failing case
+     - severity
+     - fix in the plan
+     - test or run that covers it
+   * - T1
+     - Nine corners with 40 samples, start-up and four fault entries come to
+       about 71 core-minutes at the stand-in's speed, and the extracted bridge
+       roughly doubles that, about 62 minutes on two cores for the bridge alone
+       against 60 for all of CI.
+     - critical
+     - The rows live once in the locked ``bridge.spec.toml``. CI runs
+       ``bridge_ci`` (tt 27 C and three extremes, 10 samples, every row and
+       fault), and ``make signoff-full`` runs the nine-corner ``bridge`` and
+       ``bridge_schematic`` with 40 samples at every review and before every
+       release.
+     - ``signoff/bridge_ci.toml`` runs in ``make check``, and ``make
+       signoff-full`` runs ``bridge`` and ``bridge_schematic``. The time table
+       per bench and configuration on the schematic, and the time of
+       ``.ci/run`` on two cores, are in ``doc/bridge.rst``. The table on the
+       extracted netlist comes with the bridge layout.
+   * - T2
+     - At 10 kohm and ss -40 C a junction bridge without flips settles near
+       1.33 V, below the 2.5 V that the elements need. A driver that needs two
+       stacked thresholds never flips there, while ``cold_start`` reaches 1 V,
+       ``start_up_settled`` is held only at 200 kohm and ``operate`` starts
+       settled.
+     - major
+     - The drivers flip from about 1.3 V of VRECT_A at ss -40 C, and a row
+       holds ``start_up.settled_v`` at 10 kohm to at least 2.5 V.
+     - The bridge study runs ``operate`` at ss -40 C and 10 kohm from a VRECT
+       of 1.3 V, with the clock and without it (``doc/bridge.rst``). The
+       drivers turn their switches on there, but the flips gain nothing, so the
+       fix is not met (B1). The start-up row at 10 kohm comes with the
+       ``start_up`` bench of bridge step 3 and does not exist yet.
+   * - T3
+     - The clamp sinks from VRECT_A to VSUB, which also carry the element and
+       bias currents, so after extraction ``clamp_early_current`` either fails a
+       correct design or reads something other than the clamp.
+     - major
+     - The clamp's shunt NMOS has its source on its own pin VSS_C, and
+       ``clamp_dc`` reads the current in VSS_C.
+     - ``mdde_bridge`` has the pin VSS_C, unconnected inside until the clamp
+       comes, and ``operate`` ties it to ground through its own 0 V source.
+       ``clamp_dc`` on both views, and once with the clamp device removed, come
+       with the clamp of bridge step 3 and do not exist yet.
+   * - T4
+     - ``operate`` read the conducting switch's gate for the lowest Vgs. Under
+       the gate-tied patch that net merges into VN, so the run is void and the
+       fault entry fails CI instead of catching. The same holds for any inner
+       net under the other layout faults.
+     - major
+     - Decks read only pins and top-cell labels, and figures on inner nets come
+       from a post script that reads the written vectors and the netlist that
+       ran.
+     - ``benches/operate.sp`` reads only the bridge pins and its own testbench
+       nets, and the operate tests hold its figures to a made-up circuit with
+       only those nets. The gate-tied and opened-diode copies of the schematic
+       each printed their figures (F5). The lowest Vgs is read from saved
+       waveforms in the bridge study, and the post script and the fault entries
+       come with bridge step 3 and the layouts.
+   * - T5
+     - ``fbr_ref`` with its PMOS wells on VRECT forward-biases the p+ source on
+       VP or VN near 0.7 V, and the vertical PNP sends about 16/17 of the P-side
+       current into the substrate, so ``power_ratio`` passes whatever the
+       bridge does.
+     - major
+     - The reference PMOS get the switched well of the MDDE main, and the
+       reference's best POUT is compared once with fp Cp (Vp - 2 VD)^2.
+     - ``rl_sweep`` with ``fbr_ref`` comes with bridge step 4 and does not exist
+       yet.
 
 Probe of the MDDE latch
 -----------------------
@@ -343,9 +436,63 @@ the third review.
        current from VRECT_A.
      - The loop analysis of the latch at nine corners and the sweep of Ip and RL
        at three corners in the MDDE design study, both run. The row
-       ``sense_supply_worst`` (at most 10 uA at 10, 20 and 200 kohm) in
-       ``signoff/bridge.rows.toml`` waits for the ``operate`` bench of the
-       bridge.
+       ``sense_supply_worst`` (at most 10 uA at 10, 20 and 200 kohm) is held on
+       the bridge schematic in ``bridge_ci`` and ``bridge_schematic``
+       (``doc/bridge.rst``).
+
+Found while building the flip network
+-------------------------------------
+
+The bridge schematic with its flip switches and drivers was run with ``operate``
+at its four ``bridge_ci`` corners and in the bridge study (``doc/bridge.rst``).
+Two cases came up that no review had worked, and one of them reaches into the
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - B1
+     - T2's fix asks the drivers to flip from 1.3 V of VRECT_A at ss -40 C, on
+       the charge balance of a flip with ideal elements. In the plan's network
+       the steering path is a drain junction, which drops about 0.7 V at ss
+       -40 C at 1 mA, and a flip from 1.4 V loses twice that. The drivers turn
+       their switches on (gate-source 0.9 to 1.5 V), but VP - VN moves by less
+       than 0.1 V in a flip. Between flips the off switch's gate rests 0.7 to
+       1.1 V above its source, because the driver's inverters at a boot voltage
+       of about 1.2 V sit below the PMOS threshold of 1.33 V, and the weakly
+       conducting switch pulls VP - VN at the clock edges down to about 0.6 V.
+       VRECT at 10 kohm stays near 1.25 V.
+     - major
+     - Open. A steering path without a junction drop at low VRECT, or another
+       start-up path to 2.5 V, is a change to the plan that the next review must
+       read, and the driver's off state needs a hold that works below the PMOS
+       threshold. Until then the start-up row of T2 is expected to fail at
+       10 kohm when it comes with bridge step 3.
+     - The low-supply runs of the bridge study at ss -40 C and 10 kohm from
+       1.3 V, with the clock and without it.
+   * - B2
+     - The transducer floats, and only about 10 pF from each terminal holds its
+       common mode. Charge that a driver exchanges with a terminal during a flip
+       moves both terminals by about 50 mV per pC. Drivers that recharged the
+       boot capacitor while its terminal fell, or drew the set current from the
+       terminal for a whole pulse, pushed VP into VRECT before the flip ended
+       and flipped about half the voltage. A driver whose boot capacitor
+       emptied every half cycle powered up its latch at a fraction of a volt and
+       turned a switch on without a clock at ff 125 C.
+     - major
+     - The boot capacitor charges only once its terminal sits at ground, the
+       set current comes from the boot node through a hundred-to-one mirror for
+       about 1 us, the reset charge is held to 2 pF's worth, and the gate holds
+       its own charge while on, with a hold device only for the off state.
+     - ``operate`` at the four ``bridge_ci`` corners and at the nine of
+       ``bridge_schematic``, where the two flips at 20 kohm stayed within 2% of
+       VRECT of each other and flipped 2.6 to 3.2 V.
 
 Retired rows
 ------------

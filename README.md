@@ -9,9 +9,11 @@ equivalents (MDDE), followed by a supply monitor with a load switch.
 Release 0.1 holds the primitives: the power switch, the diode-connected MOS, the
 matched pair, the mirror and the two guard rings, each with a test instance that
 is drawn, checked and signed off here. The bridge (release 0.2) and the monitor
-(release 0.3) have their specifications and sign-off configurations. Of the
-bridge, the P-type and N-type MDDE elements exist as schematics from the design
-study in `doc/mdde_study.rst`, and nothing is laid out yet.
+(release 0.3) have their specifications and sign-off configurations. The bridge
+exists as a schematic (`cells/mdde_bridge.spice`): the four MDDE elements of the
+design study in `doc/mdde_study.rst`, the two flip switches with their bootstrap
+drivers and the damping resistor, described in `doc/bridge.rst`. Its clamp is not
+built yet, and nothing of the bridge is laid out yet.
 
 ## Setting up
 
@@ -22,8 +24,14 @@ do the whole set-up on a fresh checkout:
 
 | command | what it does |
 |---|---|
-| `make signoff` | draws every cell from its script in Magic, writes the GDS and `.mag` views under `build/`, and runs `signoff run` on the primitives, bridge and monitor configurations and on the pre-extraction views of the bridge and the monitor, which extracts the netlists and signs them off |
-| `make check` | runs the tcltest suite, the strap check and the ring check, then `signoff run` on every configuration, and fails when any of them fails; CI runs this through `.ci/run` |
+| `make signoff` | draws every cell from its script in Magic, writes the GDS and `.mag` views under `build/`, and runs `signoff run` on `primitives`, `bridge_ci`, `monitor` and `monitor_schematic`, which extracts the netlists and signs them off |
+| `make check` | runs the tcltest suite, the strap check and the ring check, then the sign-off of `make signoff`, and fails when any of them fails; CI runs this through `.ci/run` |
+
+Before every release, and at every review, `make signoff-full` runs everything
+that `make check` runs and then the nine-corner bridge configurations `bridge`
+and `bridge_schematic` with their 40 mismatch samples. They are too long for CI,
+so `bridge_ci` holds every bridge row at tt 27 C, ss -40 C, ss 125 C and
+ff 125 C with 10 samples on every landing.
 
 The pre-extraction views (`signoff/bridge_schematic.toml` and
 `signoff/monitor_schematic.toml`) include the same locked limits, cells and
@@ -31,7 +39,9 @@ benches as their blocks but list no layout, because sign-off holds a row on the
 schematic only while the cell has no layout. Each row's post-extraction item can
 never be measured there, so it stands in `signoff/pending` as a `tool:` row, and
 the block's own configuration holds it. The benches and the project's own rows of
-the bridge live in `signoff/bridge.rows.toml`, which both bridge views include.
+the bridge live in `signoff/bridge.rows.toml`, which all three bridge
+configurations include. Until the bridge is laid out, `bridge_ci` lists no layout
+either, so it holds each row on the schematic at its four corners.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
 that every item that failed stands in `signoff/pending`, which CI prints.
@@ -66,6 +76,7 @@ for the high-density cells. `lib/rules.tcl` holds both with their sources.
 | `make pictures` | renders the layout pictures of the user guide from the GDS |
 | `make characterise` | the matched pair's mismatch at 40 fixed seeds, outside CI |
 | `make study` | the MDDE design study of `doc/mdde_study.rst`, outside CI, with one folder per run under `build/study/` |
+| `make bridge-study` | the switch sizing, low-supply, step and waveform runs of `doc/bridge.rst`, outside CI, with one folder per run under `build/bridge_study/` |
 | `tclsh scripts/transducer.tcl vp\|pin\|pout ...` | the open-circuit amplitude Ip / (2 pi fp Cp), the rectifier paper's maximum input power 2 Cp fp Vp^2 and its output-power equation 12, printed as `name = value` |
 
 The suite covers the rule limits of every procedure, a size sweep under Magic's
@@ -78,7 +89,7 @@ the ring test instances.
 |---|---|
 | `lib/` | the procedures and the rule table |
 | `cells/` | one layout script and one schematic per cell |
-| `benches/` | ngspice decks and their include files, among them `transducer.inc` with the transducer of the rectifier paper's Table 2 (`xducer vp vn`), the flip inductor (`flip_inductor lx ly`) and the load (`load vrect`), each reading the corner parameters ip, fp, cp, rp, lflip, resr, cl and rl |
+| `benches/` | ngspice decks and their include files, among them `transducer.inc` with the transducer of the rectifier paper's Table 2 (`xducer vp vn`), the flip inductor (`flip_inductor lx ly`) and the load (`load vrect`), each reading the corner parameters ip, fp, cp, rp, lflip, resr, cl and rl, and `operate.sp`, the bridge's operating bench |
 | `checks/` | the strap and ring checks |
 | `scripts/` | build and picture helpers, the transducer script and the study driver |
 | `signoff/` | configurations, the copied lock and `pending` |
