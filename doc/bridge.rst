@@ -396,3 +396,27 @@ inverters, at a boot voltage of about 1.2 V, sit below the PMOS threshold of
 1.33 V. That switch then conducts weakly through the inductor loop and pulls
 \|VP - VN\| at the clock edges down to about 0.6 V. T2 is therefore not met by
 the bridge, and the design review lists the case as B1.
+
+Open points
+-----------
+
+* The bridge has no layout, so every row stands in ``signoff/pending`` for its
+  post-extraction item, and LVS, DRC and extraction wait for the layout.
+* The VRECT clamp is not built. At 200 kohm VRECT rises to about 7 V over the two
+  cycles of ``operate``, so ``vrect_peak`` fails on the schematic, and the sense
+  supply at 200 kohm is read at that voltage.
+* ``oxide_stress_v`` is not printed yet. A scan of the saved waveforms of the four
+  ``bridge_ci`` corners at 20 kohm, with VRECT up to 5.06 V, gave no driver or
+  switch device more than 5.2 V between gate and source or drain. The same scan
+  found the series node of the elements' NAND gates, held only by two devices
+  that are off, at up to 126 V in the transient at tt 27 C. That node is a
+  simulation artefact of a node with no conducting path, and the stress post
+  script of bridge step 3 will read it.
+* At 1.3 V of VRECT_A at ss -40 C the off switch is not held and the flips gain
+  nothing (Low supply, and B1 in ``doc/design_review.rst``).
+* The operating point leaves the state of each driver's gate open, so the bench
+  resets both drivers with a falling clock edge before it joins the inductor. A
+  run that started from 5.0 V at 200 kohm stopped with 'timestep too small'
+  within 0.2 us at ss -40 C, so the bench starts loads above 50 kohm from 4.8 V.
+* The clock-stop and cold-start benches come with bridge step 2, so a stopped
+  clock has not been run on the bridge yet.

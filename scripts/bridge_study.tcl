@@ -222,7 +222,6 @@ proc bridge::prepare {run} {
     variable includes
     variable boots
     lassign $run name deck corner parameters parasitics width retry
-    lassign [study::corner $corner] process temp vdd
     set folder [file join $root build bridge_study $name]
     file delete -force $folder
     file mkdir $folder
@@ -249,23 +248,7 @@ proc bridge::prepare {run} {
 
     # point the deck at the cells and append the corner after it
     set lines [split [string map $paths [join [bridge::read_lines [file join $inputs benches $deck]] \n]] \n]
-    if {[lindex $lines end] ne ".end"} {
-        error "bridge: $deck does not end with .end"
-    }
-    set lines [lrange $lines 0 end-1]
-    if {$retry ne "" && $retry} {
-        set index [lsearch -exact $lines .control]
-        if {$index < 0} {
-            error "bridge: $deck has no .control line for the retry's gmin"
-        }
-        set lines [linsert $lines [expr {$index + 1}] "option gmin=1e-10"]
-    }
-    lappend lines ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process" \
-        ".temp $temp" ".param vdd=$vdd"
-    foreach parameter $parameters {
-        lappend lines ".param $parameter"
-    }
-    lappend lines .end
+    set lines [study::finish_deck $lines $deck $corner $parameters $retry]
     bridge::write_lines [file join $folder deck.sp] $lines
     return $folder
 }

@@ -143,12 +143,34 @@ proc study::corner {name} {
     error "study: no corner $name"
 }
 
+# end a deck with the corner and the run's parameters, and raise gmin for a retry
+proc study::finish_deck {lines deck corner parameters retry} {
+    lassign [study::corner $corner] process temp vdd
+    if {[lindex $lines end] ne ".end"} {
+        error "study: $deck does not end with .end"
+    }
+    set lines [lrange $lines 0 end-1]
+    if {$retry ne "" && $retry} {
+        set index [lsearch -exact $lines .control]
+        if {$index < 0} {
+            error "study: $deck has no .control line for the retry's gmin"
+        }
+        set lines [linsert $lines [expr {$index + 1}] "option gmin=1e-10"]
+    }
+    lappend lines ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process" \
+        ".temp $temp" ".param vdd=$vdd"
+    foreach parameter $parameters {
+        lappend lines ".param $parameter"
+    }
+    lappend lines .end
+    return $lines
+}
+
 # write the deck of one run into its own folder
 proc study::prepare {run} {
     variable root
     variable includes
     lassign $run name deck corner parameters parasitics revision retry
-    lassign [study::corner $corner] process temp vdd
     set folder [file join $root build study $name]
     file delete -force $folder
     file mkdir $folder
@@ -182,24 +204,7 @@ proc study::prepare {run} {
     set text [read $channel]
     close $channel
     set text [string map [list ../cells/ $cells/] $text]
-    set lines [split [string trimright $text \n] \n]
-    if {[lindex $lines end] ne ".end"} {
-        error "study: $deck does not end with .end"
-    }
-    set lines [lrange $lines 0 end-1]
-    if {$retry ne "" && $retry} {
-        set index [lsearch -exact $lines .control]
-        if {$index < 0} {
-            error "study: $deck has no .control line for the retry's gmin"
-        }
-        set lines [linsert $lines [expr {$index + 1}] "option gmin=1e-10"]
-    }
-    lappend lines ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process" \
-        ".temp $temp" ".param vdd=$vdd"
-    foreach parameter $parameters {
-        lappend lines ".param $parameter"
-    }
-    lappend lines .end
+    set lines [study::finish_deck [split [string trimright $text \n] \n] $deck $corner $parameters $retry]
     set channel [open [file join $folder deck.sp] w]
     puts $channel [join $lines \n]
     close $channel
