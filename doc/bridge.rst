@@ -397,6 +397,53 @@ inverters, at a boot voltage of about 1.2 V, sit below the PMOS threshold of
 \|VP - VN\| at the clock edges down to about 0.6 V. T2 is therefore not met by
 the bridge, and the design review lists the case as B1.
 
+Run time
+--------
+
+Every run of ``operate`` on the schematic takes about 32 s of one core: two whole
+cycles after a settle of 5 us, about 28 to 37 s in the bridge study and 32 s in
+the check on two cores. The table counts the runs of each configuration that runs
+the bridge, from the runs of 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - runs in
+     - bench
+     - runs per sign-off
+     - seconds per run
+     - core-minutes
+     - time of the configuration
+   * - ``bridge_ci``
+     - ``make check``, CI
+     - ``operate``
+     - 22: 4 corners at 10, 20 and 200 kohm, and 10 samples
+     - 32
+     - 12
+     - 353 s on two cores
+   * - ``bridge_schematic``
+     - ``make signoff-full``
+     - ``operate``
+     - 67: 9 corners at 10, 20 and 200 kohm, and 40 samples
+     - 33
+     - 37
+     - 370 s on six cores
+   * - ``bridge``
+     - ``make signoff-full``
+     - none until the bridge is laid out
+     - 0
+     - none
+     - 0
+     - under 1 s
+
+The seconds per run are the configuration's time times its cores over its runs.
+
+``.ci/run`` on a clean clone with an empty HOME, held to two cores, ran
+``make check`` in 399 s, of which ``bridge_ci`` took 353 s. The plan gives
+``bridge_ci`` 35 minutes on two cores. The extracted bridge will be slower than the
+schematic by an amount that only its first run shows.
+
 Open points
 -----------
 

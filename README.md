@@ -100,7 +100,11 @@ the ring test instances.
 ## Run time
 
 `.ci/run` on a clean clone placed beside `../shared`, held to two cores with
-`taskset -c 0,1` and an empty `HOME`, ran `make check` in 47 s (run of
-2026-12-21), so CI is far inside its 60 minutes until the bridge benches arrive.
-`make study` runs 132 simulations outside CI and took 16 minutes with seven
-at a time on eight cores (run of 2026-12-21).
+`taskset -c 0,1` and an empty `HOME`, ran `make check` in 399 s (run of
+2026-12-21), of which the bridge on its schematic at four corners (`bridge_ci`)
+took 353 s. `make signoff-full` adds the nine-corner `bridge_schematic` with its
+40 samples and `bridge`, which runs nothing until the bridge is laid out, and the
+whole target took 9 minutes on six cores. `doc/bridge.rst` has the time of each
+bench. `make study` runs 132 simulations outside CI and took 16 minutes with
+seven at a time on eight cores, and `make bridge-study` runs 16 in about
+9 minutes with five at a time (runs of 2026-12-21).
