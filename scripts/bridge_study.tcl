@@ -625,13 +625,5 @@ proc bridge::main {names} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists env(PDK_ROOT)]} {
-        puts stderr "bridge: PDK_ROOT is not set"
-        exit 1
-    }
-    if {[catch {bridge::main $argv} failed]} {
-        puts stderr $failed
-        exit 1
-    }
-    exit [expr {$failed ? 1 : 0}]
+    study::run_as_script bridge bridge::main
 }

@@ -338,14 +338,20 @@ proc study::main {names} {
     return $failed
 }
 
-if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {![info exists env(PDK_ROOT)]} {
-        puts stderr "study: PDK_ROOT is not set"
+# run a study driver from the command line, and exit with its status
+proc study::run_as_script {label main} {
+    global argv
+    if {![info exists ::env(PDK_ROOT)]} {
+        puts stderr "$label: PDK_ROOT is not set"
         exit 1
     }
-    if {[catch {study::main $argv} failed]} {
+    if {[catch {$main $argv} failed]} {
         puts stderr $failed
         exit 1
     }
     exit [expr {$failed ? 1 : 0}]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    study::run_as_script study study::main
 }
