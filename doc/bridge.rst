@@ -391,10 +391,12 @@ The drivers turn their switches on: in the run with the clock the gate-source
 voltage of the conducting switch reached 0.9 to 1.5 V. The flips gain nothing,
 for two reasons. The steering junction drops about 0.7 V at ss -40 C twice in a
 flip, which is as much as a flip from 1.4 V can spare, and between flips the
-gate of the off switch rests 0.7 to 1.1 V above its source, because the driver's
-inverters, at a boot voltage of about 1.2 V, sit below the PMOS threshold of
-1.33 V. That switch then conducts weakly through the inductor loop and pulls
-\|VP - VN\| at the clock edges down to about 0.6 V. T2 is therefore not met by
+gate of the off switch rests 0.7 to 1.1 V above its source. At a boot voltage of
+about 1.2 V the driver's PMOS devices sit below their threshold of 1.33 V, so the
+charge flag falls, the boot capacitor empties into VRECT_A while its terminal sits
+high, and the gate follows the boot node because its hold is off. That switch then
+conducts weakly through the inductor loop and pulls \|VP - VN\| at the clock
+edges down to about 0.6 V. T2 is therefore not met by
 the bridge, and the design review lists the case as B1.
 
 Run time

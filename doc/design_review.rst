@@ -463,11 +463,14 @@ plan.
        the steering path is a drain junction, which drops about 0.7 V at ss
        -40 C at 1 mA, and a flip from 1.4 V loses twice that. The drivers turn
        their switches on (gate-source 0.9 to 1.5 V), but VP - VN moves by less
-       than 0.1 V in a flip. Between flips the off switch's gate rests 0.7 to
-       1.1 V above its source, because the driver's inverters at a boot voltage
-       of about 1.2 V sit below the PMOS threshold of 1.33 V, and the weakly
-       conducting switch pulls VP - VN at the clock edges down to about 0.6 V.
-       VRECT at 10 kohm stays near 1.25 V.
+       than 0.1 V in a flip. Between flips the driver's PMOS devices, at a boot
+       voltage of about 1.2 V, sit below their threshold of 1.33 V, so neither
+       the gate's hold nor the charge flag stays up: the boot capacitor empties
+       into VRECT_A while its terminal sits high, the gate follows the boot node,
+       and the off switch rests 0.7 to 1.1 V above its source. It conducts
+       weakly and pulls VP - VN at the clock edges down to about 0.6 V. VRECT at
+       10 kohm stays near 1.25 V. Stronger hold and reset devices in a copy of
+       the driver changed none of this.
      - major
      - Open. A steering path without a junction drop at low VRECT, or another
        start-up path to 2.5 V, is a change to the plan that the next review must
