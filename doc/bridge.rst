@@ -102,13 +102,13 @@ block's pins and its own testbench nets. Sign-off runs it on the schematic in
     signoff sim signoff/bridge_ci.toml operate --corner tt_27 --schematic
 
 The run starts settled just before the flip that raises VP, with VRECT from
-``vinit`` (3.6, 4.6 or 5.0 V for loads below 15 kohm, below 50 kohm and above).
+``vinit`` (3.6, 4.6 or 4.8 V for loads below 15 kohm, below 50 kohm and above).
 Both clocks start high and fall at once, which resets both drivers, and the
 inductor is joined only after those resets, because the operating point leaves the
 driver's gate state open. The transducer current and the clock start after
 ``settle`` (5 us). Two whole cycles follow, with a maximum step of 5 us and PWL
-marks that hold the step at 1 us or less for 60 us from each clock edge, and
-reltol 1e-4.
+marks that hold the step at 1 us or less for 60 us from each clock edge, at
+reltol 1e-4 and abstol 0.1 nA.
 
 .. list-table::
    :header-rows: 1
