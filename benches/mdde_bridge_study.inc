@@ -5,10 +5,10 @@ Xsource vp vn xducer
 Xload vrect load
 
 * elements, each rail on its own ammeter so forward current reads positive
-Vam_pp rail_pp vrect 0
-Xpp vp rail_pp 0 vrect_a clk nb mdde_p
-Vam_pn rail_pn vrect 0
-Xpn vn rail_pn 0 vrect_a clk nb mdde_p
+Vam_pp vrect_p vrect 0
+Xpp vp vrect_p 0 vrect_a clk nb mdde_p
+Vam_pn vrect_n vrect 0
+Xpn vn vrect_n 0 vrect_a clk nb mdde_p
 Vam_np 0 vss_np 0
 Xnp vp vss_np 0 vrect_a clk pb mdde_n
 Vam_nn 0 vss_nn 0

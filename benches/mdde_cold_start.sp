@@ -8,7 +8,7 @@
 .include ../cells/mdde_n.spice
 .include ../cells/mdde_p.spice
 .include mdde_bridge_study.inc
-.include mdde_parasitics.inc
+.include bridge_parasitics.inc
 
 .csparam fp={fp}
 .csparam cycles_max={cycles_max}

@@ -10,7 +10,7 @@
 .include ../cells/mdde_n.spice
 .include ../cells/mdde_p.spice
 .include mdde_bridge_study.inc
-.include mdde_parasitics.inc
+.include bridge_parasitics.inc
 
 .csparam fp={fp}
 .csparam cycles={cycles}
@@ -62,9 +62,9 @@ end
 * read the drops at the two peaks of Ip in the last cycle
 let t_pos = stop - 3 * period / 4
 let t_neg = stop - period / 4
-let drop_pp = v(vp) - v(rail_pp)
+let drop_pp = v(vp) - v(vrect_p)
 let drop_nn = v(vss_nn) - v(vn)
-let drop_pn = v(vn) - v(rail_pn)
+let drop_pn = v(vn) - v(vrect_n)
 let drop_np = v(vss_np) - v(vp)
 meas tran d_pp find drop_pp at=$&t_pos
 meas tran d_nn find drop_nn at=$&t_pos

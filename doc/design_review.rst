@@ -119,7 +119,7 @@ First review
        the vertical PNPs and the deep n-well diodes at the pins, sized from the
        drawn areas.
      - The MDDE design study runs cold start at 10 and 200 kohm with the
-       vertical PNPs and deep n-well diodes of ``benches/mdde_parasitics.inc``,
+       vertical PNPs and deep n-well diodes of ``benches/bridge_parasitics.inc``,
        and at 10 kohm without them, at its four corners. ``cold_start`` on the
        extracted bridge does not exist yet.
    * - R7

@@ -259,10 +259,12 @@ those.
        after the first and the largest of them, ``sense_supply_worst_ua``
    * - ``benches/mdde_cold_start.sp``
      - the same bridge with no clock and CL from 0 V, stopped at 1 V
-   * - ``benches/mdde_parasitics.inc``
+   * - ``benches/bridge_parasitics.inc``
      - the vertical PNPs of the P-type elements' p+ diffusions on VP, VN and
        VRECT and the deep n-well diodes on VP and VN, sized from the schematics
-       and included by both bridge testbenches
+       and included by both study testbenches and by ``operate``; the runs of
+       this study took it under its earlier name ``mdde_parasitics.inc``, with
+       the same devices
    * - ``benches/mdde_latch_loop.sp``
      - the element's latch and the study's first latch, each with its loop
        opened at one node, swept past both rails at the corner supply

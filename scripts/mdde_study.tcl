@@ -3,7 +3,7 @@
 namespace eval study {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable workers [expr {[info exists ::env(LIEFLIP_STUDY_WORKERS)] ? $::env(LIEFLIP_STUDY_WORKERS) : 2}]
-    variable includes {transducer.inc mdde_bridge_study.inc mdde_parasitics.inc}
+    variable includes {transducer.inc mdde_bridge_study.inc bridge_parasitics.inc}
 
     # corners of the specification: name, process, temperature, supply
     variable corners {
@@ -190,7 +190,7 @@ proc study::prepare {run} {
     # copy the includes, with the parasitics left empty when they are left out
     foreach include $includes {
         set target [file join $folder $include]
-        if {$include eq "mdde_parasitics.inc" && !$parasitics} {
+        if {$include eq "bridge_parasitics.inc" && !$parasitics} {
             set channel [open $target w]
             puts $channel "* parasitic junction devices left out"
             close $channel

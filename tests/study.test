@@ -71,7 +71,7 @@ tcltest::test study-3.1 {a prepared deck ends with the corner and the run's para
     set channel [open [file join $folder deck.sp]]
     set lines [split [string trim [read $channel]] \n]
     close $channel
-    set channel [open [file join $folder mdde_parasitics.inc]]
+    set channel [open [file join $folder bridge_parasitics.inc]]
     set parasitics [string trim [read $channel]]
     close $channel
     file delete -force $folder
