@@ -1,27 +1,27 @@
 * MDDE logic gates
 .subckt mdde_inv A Y VDD VSS
-XP Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2
-XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2
+XP Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 .ends
 .subckt mdde_nand2 A B Y VDD VSS
-XPA Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1
-XPB Y B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1
-XNA Y A M VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1
-XNB M B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1
+XPA Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XPB Y B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XNA Y A M VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XNB M B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 .ends
 .subckt mdde_nor2 A B Y VDD VSS
-XPA M A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1
-XPB Y B M VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1
-XNA Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1
-XNB Y B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1
+XPA M A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XPB Y B M VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XNA Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XNB Y B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 .ends
 .subckt mdde_schmitt A Y VDD VSS
-XP1 PM A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4
-XP2 Y A PM VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4
-XP3 PM Y VSS VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1
-XN1 NM A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4
-XN2 Y A NM VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4
-XN3 NM Y VDD VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1
+XP1 PM A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XP2 Y A PM VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XP3 PM Y VSS VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XN1 NM A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XN2 Y A NM VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XN3 NM Y VDD VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 .ends
 * set-reset latches with the feedback input on its own pin
 *

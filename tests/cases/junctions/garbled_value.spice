@@ -1,0 +1,5 @@
+* Case: a perimeter with a unit suffix and an area given twice
+.subckt garbled_value_case A Y VDD VSS
+XP Y A VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1197 as=0.1197 pd=1.41u ps=1.41
+XN Y A VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41 ad=0.1197
+.ends

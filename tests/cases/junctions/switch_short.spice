@@ -1,0 +1,4 @@
+* Case: a switch with one of its two fingers
+.subckt switch_case D G S B
+XM1 D G S B sky130_fd_pr__nfet_g5v0d10v5 W=5 L=0.5 ad=0.7 as=1.425 pd=5.28 ps=10.57
+.ends
