@@ -126,10 +126,13 @@ echo "sense_supply_ua = $&sense_ua"
 * find the largest mean sense supply over the whole cycles after the first
 *
 * A run that stopped early, or that has no whole cycle after the first, prints
-* no number for them.
+* no number for them. Compare the end of the run with $&stop, not with the
+* vector, and compute each cycle's end as stop is computed. The substitution
+* keeps six significant digits, so tran stops where $&stop prints, and the last
+* cycle's end must print the same.
 let reached = time[length(time) - 1]
 let whole = cycles - 1
-if reached < stop - 1n
+if reached < $&stop - 1n
   let whole = 0
 end
 if whole < 1
@@ -139,7 +142,7 @@ else
   let worst = 0
   while cycle < cycles
     let from = cycle * period
-    let to = from + period
+    let to = (cycle + 1) * period
     meas tran cycle_supply avg i(vsupply) from=$&from to=$&to
     let cycle_ua = cycle_supply * 1e6
     echo "sense_supply_cycle_$&cycle = $&cycle_ua"

@@ -143,10 +143,15 @@ echo "ly_over_vn_v = $&ly_high"
 * does not happen reads as the unflipped voltage. The worst figures run over the
 * whole cycles after the first, and a run that stopped early or has no such
 * cycle prints no number for them.
+*
+* Compare the end of the run with $&stop, not with the vector, and compute each
+* cycle's end as stop is computed. The substitution keeps six significant
+* digits, so tran stops where $&stop prints, 33 ns short of the vector at
+* fp = 150 Hz, and the last cycle's end must print the same.
 let vpn = v(vp) - v(vn)
 let reached = time[length(time) - 1]
 let complete = 1
-if reached < stop - 1n
+if reached < $&stop - 1n
   let complete = 0
 end
 if cycles < 2
@@ -157,7 +162,7 @@ let valid = 1
 let missing = 1e30
 while cycle < cycles
   let from = settle + cycle * period
-  let to = from + period
+  let to = settle + (cycle + 1) * period
   let t_vf2 = from + 45u
   let t_start1 = from + period / 2
   let t_vf1 = t_start1 + 45u

@@ -12,18 +12,28 @@ namespace eval operate_test {
 }
 source [file join $operate_test::root scripts mdde_study.tcl]
 
-# figure section of the operating bench's control block
-proc operate_test::section {} {
+# lines of the operating bench's control block from one comment to the next
+proc operate_test::part {what first_mark last_mark} {
     variable root
     set channel [open [file join $root benches operate.sp]]
     set deck [read $channel]
     close $channel
-    set first [string first "* split each rail current" $deck]
-    set last [string first "* keep the waveforms" $deck]
+    set first [string first $first_mark $deck]
+    set last [string first $last_mark $deck]
     if {$first < 0 || $last < $first} {
-        error "operate.test: the figure section is not in operate.sp"
+        error "operate.test: the $what is not in operate.sp"
     }
     return [string range $deck $first [expr {$last - 1}]]
+}
+
+# timing and tran of the operating bench's control block
+proc operate_test::timing {} {
+    return [part "timing of the run" "* run whole cycles" "* split each rail current"]
+}
+
+# figure section of the operating bench's control block
+proc operate_test::section {} {
+    return [part "figure section" "* split each rail current" "* keep the waveforms"]
 }
 
 # time at an offset into a cycle
@@ -117,19 +127,37 @@ proc operate_test::peaks {base peaks} {
     return $points
 }
 
-# run the figure section on made-up waveforms
+# deck's timing with the test's own step, and its stop unless the case cuts it short
+proc operate_test::run_timing {options} {
+    variable settle
+    variable period
+    set timing [string trimright [timing]]
+    if {![regexp -line {^tran\s+\S+\s+(\S+).*$} $timing tran stop]} {
+        error "operate.test: the timing of operate.sp has no tran line"
+    }
+    if {[dict exists $options tran_cycles]} {
+        set stop [expr {$settle + [dict get $options tran_cycles] * $period}]
+    }
+    if {[dict exists $options tran_stop]} {
+        set stop [dict get $options tran_stop]
+    }
+    return [string map [list $tran "tran 1u $stop 0 10u"] $timing]
+}
+
+# run the deck's timing and figure section on made-up waveforms
 #
-# The options give the cycles of the deck, the cycles that the tran runs
-# (the deck's own by default), waveforms of nodes and ammeter currents that
-# replace the defaults, and the sources left out. Return the figures and the
-# missing names, or "failed" with the log when ngspice would not run.
+# The options give the cycles of the deck, waveforms of nodes and ammeter
+# currents that replace the defaults, and the sources left out. The tran keeps
+# the deck's own stop, as the deck substitutes it, unless tran_cycles or
+# tran_stop (in seconds) cuts the run short. Return the figures and the missing
+# names, or "failed" with the log when ngspice would not run.
 proc operate_test::run {label options} {
     variable root
     variable fp
     variable period
     variable settle
     set cycles [dict get $options cycles]
-    set options [dict merge [dict create tran_cycles $cycles nodes {} currents {} leave {}] $options]
+    set options [dict merge [dict create nodes {} currents {} leave {}] $options]
     set left [dict get $options leave]
 
     # default to clean flips, a steady VRECT and forward current in every element
@@ -154,9 +182,7 @@ proc operate_test::run {label options} {
             lappend lines [source_line Ifeed_$meter 0 feed_$meter $points] "$name feed_$meter 0 0"
         }
     }
-    lappend lines .control "let period = 1 / fp" "let stop = settle + cycles * period" \
-        "let start = stop - period" "tran 1u [expr {$settle + [dict get $options tran_cycles] * $period}] 0 10u" \
-        [string trimright [section]] .endc .end
+    lappend lines .control [run_timing $options] [string trimright [section]] .endc .end
     set folder [file join $root build tests operate]
     file mkdir $folder
     set deck [file join $folder deck.sp]
@@ -269,6 +295,43 @@ tcltest::test operate-4.2 {a run of one cycle prints no number for either worst 
     set result [operate_test::run "a run of one cycle" [dict create cycles 1]]
     operate_test::pick $result {flip_asym_worst_pct sense_supply_worst_ua}
 } -result {missing missing}
+
+# run a script with the made-up runs at another transducer frequency
+proc operate_test::at_frequency {frequency script} {
+    variable fp
+    variable period
+    set saved [list $fp $period]
+    set fp $frequency
+    set period [expr {1.0 / $frequency}]
+    try {
+        return [uplevel 1 $script]
+    } finally {
+        lassign $saved fp period
+    }
+}
+
+# values to two places, leaving a word such as missing as it is
+#
+# At a period of no round number of microseconds each read lands at its printed
+# time, a few ns off the made-up corners, which moves the third place.
+proc operate_test::rounded {values} {
+    return [lmap value $values {
+        if {[string is double -strict $value]} {format %.2f $value} else {set value}
+    }]
+}
+
+tcltest::test operate-4.4 {at 150 Hz, whose stop prints 33 ns short, a whole run prints both worst figures} -body {
+    set values [operate_test::at_frequency 150.0 {operate_test::worst_run {50 8} {50 7}}]
+    operate_test::rounded [lrange $values 0 1]
+} -result {8.00 7.00}
+
+tcltest::test operate-4.5 {at 150 Hz, a run that stopped 1 us short prints no worst figure, though it read every cycle} -body {
+    set result [operate_test::at_frequency 150.0 {
+        operate_test::run "a run 1 us short at 150 Hz" [dict create cycles 2 tran_stop [expr {[operate_test::at 2 0] - 1e-6}]]
+    }]
+    list [operate_test::pick $result {flip_asym_worst_pct sense_supply_worst_ua}] \
+        [operate_test::numbered $result {flip_asym_cycle_1 sense_supply_cycle_1}]
+} -result {{missing missing} {flip_asym_cycle_1 sense_supply_cycle_1}}
 
 tcltest::test operate-5.1 {the reverse charge runs over the last cycle, split by the clock windows} -body {
     # forward 300 nC in each element, reverse 24 nC inside the windows and 36 nC outside

@@ -141,9 +141,10 @@ tcltest::test study-4.4 {the settled estimate rises with the current and the loa
 
 # run the per-cycle supply measure of the study testbench on a made-up supply
 #
-# The supply current steps to a new mean at each whole cycle of 1 ms. The tran
-# stops at the given time, and the measure must run over the given cycles.
-proc study_test::cycle_supply {means stop cycles} {
+# The supply current steps to a new mean at each whole cycle of 1 / fp. The
+# tran stops at the given time, or with the deck's own tran line at its stop
+# when the time is "deck", and the measure must run over the given cycles.
+proc study_test::cycle_supply {means stop cycles {fp 1000.0}} {
     set channel [open [file join $study_test::root benches mdde_study.sp]]
     set deck [read $channel]
     close $channel
@@ -152,18 +153,28 @@ proc study_test::cycle_supply {means stop cycles} {
     if {$first < 0 || $last < $first} {
         error "study.test: the per-cycle supply measure is not in mdde_study.sp"
     }
+
+    # keep the deck's substitution of its stop, with the test's own step
+    if {![regexp -line {^tran\s+\S+\s+(\S+)} $deck -> deck_stop]} {
+        error "study.test: mdde_study.sp has no tran line"
+    }
+    if {$stop eq "deck"} {
+        set stop $deck_stop
+    }
+
+    set period [expr {1.0 / $fp}]
     set points {}
     set time 0
     foreach mean $means {
-        lappend points [expr {$time + 1e-9}] $mean [expr {$time + 1e-3}] $mean
-        set time [expr {$time + 1e-3}]
+        lappend points [expr {$time + 1e-9}] $mean [expr {$time + $period}] $mean
+        set time [expr {$time + $period}]
     }
     set folder [file join $study_test::root build tests cycle_supply]
     file mkdir $folder
     set channel [open [file join $folder deck.sp] w]
-    puts $channel "* per-cycle supply test\nIsupply 0 n pwl(0 [lindex $means 0] $points)\nVsupply n 0 0\n.control\nlet period = 1m\nlet cycles = $cycles\nlet stop = cycles * period\ntran 1u $stop\n[string range $deck $first [expr {$last - 1}]].endc\n.end"
+    puts $channel "* per-cycle supply test\nIsupply 0 n pwl(0 [lindex $means 0] $points)\nVsupply n 0 0\n.control\nlet period = 1 / $fp\nlet cycles = $cycles\nlet stop = cycles * period\ntran 1u $stop\n[string range $deck $first [expr {$last - 1}]].endc\n.end"
     close $channel
-    puts "study.test: running the per-cycle supply measure on $means"
+    puts "study.test: running the per-cycle supply measure on $means at $fp Hz"
     set failed [catch {exec ngspice -b [file join $folder deck.sp] 2>@1} output]
     file delete -force $folder
     if {$failed} {
@@ -190,6 +201,15 @@ tcltest::test study-5.3 {a run that stopped before its last cycle prints no numb
 
 tcltest::test study-5.4 {a run of one cycle prints no number} -body {
     study_test::cycle_supply {1e-6} 1m 1
+} -result {none sense_supply_worst_ua}
+
+tcltest::test study-5.5 {at 150 Hz, whose stop prints 33 ns short, a whole run of the deck's own stop prints the worst} -body {
+    lassign [study_test::cycle_supply {50e-6 2e-6 7e-6 3e-6 1e-6} deck 5 150.0] worst missing
+    list [format %.3f $worst] $missing
+} -result {7.000 {}}
+
+tcltest::test study-5.6 {at 150 Hz, a run that stopped 1 us short prints no number} -body {
+    study_test::cycle_supply {50e-6 2e-6 7e-6 3e-6 1e-6} [expr {5 / 150.0 - 1e-6}] 5 150.0
 } -result {none sense_supply_worst_ua}
 
 tcltest::cleanupTests
