@@ -157,6 +157,24 @@ A drawn switch or diode records the same four values as the cell properties
 junctions of the nets D and S. Magic writes the drain and the source of each
 device in either order, so the ``ad`` column alone mixes both nets.
 
+A device of a matched pair or a mirror shares both of its columns with a
+neighbour or a dummy, so it has about half the junction of a switch finger.
+``lieflip::row_junctions`` takes the name of the row proc (``matched_pair`` or
+``mirror``) and its options, and returns the same keys for each device, keyed by
+its drain net (``DA`` and ``DB`` for the pair, ``IN`` and ``OUT`` for the mirror).
+Magic's extraction of ``pair_test``, ``mirror_test`` and the ring test instances
+gives the same values.
+
+Every other device of a schematic, such as a gate or a bias device that no proc
+draws yet, takes the single-finger rule ``lieflip::device_junctions -type TYPE
+-width W -length L``. Its end columns reach 0.285 um past the gate (a contact at
+licon.11 from the gate and licon.5c to the diffusion end), so one finger has
+``ad = as = 0.285 W`` and ``pd = ps = 2 (W + 0.285)``. A width above 25.16 um, the
+widest finger that a row keeps within LU.2 of its ring, is drawn as equal fingers
+that share their inner columns of 0.28 um. The values are totals for the width on
+the line, so ``m`` multiplies them. ``tests/junctions.test`` holds every device
+line of ``cells/*.spice`` to the proc that draws it or to this rule.
+
 Diode-connected MOS
 -------------------
 

@@ -13,9 +13,9 @@ proc lieflip::pair_order {fingers} {
     return [lieflip::row_order $units]
 }
 
-proc lieflip::matched_pair {args} {
-    set caller lieflip::matched_pair
-    set options [lieflip::row_options $caller fingers $args "device width"]
+# check the options of a pair and plan its row
+proc lieflip::pair_plan {caller arguments} {
+    set options [lieflip::row_options $caller fingers $arguments "device width"]
     dict with options {}
 
     # check the finger count
@@ -28,8 +28,18 @@ proc lieflip::matched_pair {args} {
     }
 
     lassign [lieflip::pair_order $fingers] gates columns
+    return [dict create name $name type $type finger $finger length $length fingers $fingers \
+        gates $gates columns $columns top_gate GA bottom_gate GB top_strap DA bottom_strap DB \
+        middle S]
+}
+
+proc lieflip::matched_pair {args} {
+    set plan [lieflip::pair_plan lieflip::matched_pair $args]
+    dict with plan {}
+
     lieflip::new_cell $name
-    set ports [lieflip::draw_row $type $finger $length $gates $columns GA GB DA DB S]
+    set ports [lieflip::draw_row $type $finger $length $gates $columns $top_gate $bottom_gate \
+        $top_strap $bottom_strap $middle]
     set ports [lieflip::finish_row matched_pair $ports]
     property lieflip_fingers $fingers
     return [list $name $ports]

@@ -13,9 +13,9 @@ proc lieflip::mirror_order {ratio} {
     return [lieflip::row_order $units]
 }
 
-proc lieflip::mirror {args} {
-    set caller lieflip::mirror
-    set options [lieflip::row_options $caller ratio $args "unit width"]
+# check the options of a mirror and plan its row
+proc lieflip::mirror_plan {caller arguments} {
+    set options [lieflip::row_options $caller ratio $arguments "unit width"]
     dict with options {}
 
     # check the ratio
@@ -28,8 +28,18 @@ proc lieflip::mirror {args} {
     }
 
     lassign [lieflip::mirror_order $ratio] gates columns
+    return [dict create name $name type $type finger $finger length $length ratio $ratio \
+        gates $gates columns $columns top_gate "" bottom_gate IN top_strap OUT bottom_strap "" \
+        middle S]
+}
+
+proc lieflip::mirror {args} {
+    set plan [lieflip::mirror_plan lieflip::mirror $args]
+    dict with plan {}
+
     lieflip::new_cell $name
-    set ports [lieflip::draw_row $type $finger $length $gates $columns "" IN OUT "" S]
+    set ports [lieflip::draw_row $type $finger $length $gates $columns $top_gate $bottom_gate \
+        $top_strap $bottom_strap $middle]
     set ports [lieflip::finish_row mirror $ports]
     property lieflip_ratio $ratio
     return [list $name $ports]

@@ -89,6 +89,29 @@ proc lieflip::row_finger {caller what width count} {
     return $finger
 }
 
+# column centres, source-drain span and diffusion ends of a row of columns
+proc lieflip::row_geometry {length count} {
+    set contact [lieflip::rules::get licon_size]
+    set half_contact [expr {$contact / 2.0}]
+    set column_width 0.32
+    set column_space [lieflip::rules::get m1_space]
+
+    # space the columns
+    set source_drain [expr {max($contact + 2 * [lieflip::rules::get licon_to_gate], \
+        2 * [lieflip::up_to_grid [expr {($column_width + $column_space - $length) / 2.0}]])}]
+    set pitch [expr {$length + $source_drain}]
+    set first [lieflip::up_to_grid [expr {max(0.32 + $column_space + $column_width / 2.0, 0.58)}]]
+    set x {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend x [expr {$first + $k * $pitch}]
+    }
+
+    # end the diffusion past the end contacts
+    set diff_left [expr {$first - $half_contact - [lieflip::rules::get diff_over_licon_end]}]
+    set diff_right [expr {[lindex $x end] + $half_contact + [lieflip::rules::get diff_over_licon_end]}]
+    return [dict create x $x source_drain $source_drain diff_left $diff_left diff_right $diff_right]
+}
+
 # draw a row of fingers into the edit cell
 #
 # gates holds the net of each finger ("" for a dummy), columns the net of each
@@ -103,21 +126,12 @@ proc lieflip::draw_row {type finger length gates columns top_gate bottom_gate \
     set contact [lieflip::rules::get licon_size]
     set half_contact [expr {$contact / 2.0}]
     set column_width 0.32
-    set column_space [lieflip::rules::get m1_space]
     set strap_width $lieflip::row_strap_width
     set bar_height $lieflip::gate_bar_height
 
     # place the columns
-    set source_drain [expr {max($contact + 2 * [lieflip::rules::get licon_to_gate], \
-        2 * [lieflip::up_to_grid [expr {($column_width + $column_space - $length) / 2.0}]])}]
-    set pitch [expr {$length + $source_drain}]
-    set first [lieflip::up_to_grid [expr {max(0.32 + $column_space + $column_width / 2.0, 0.58)}]]
-    set x {}
-    for {set k 0} {$k < [llength $columns]} {incr k} {
-        lappend x [expr {$first + $k * $pitch}]
-    }
-    set diff_left [expr {$first - $half_contact - [lieflip::rules::get diff_over_licon_end]}]
-    set diff_right [expr {[lindex $x end] + $half_contact + [lieflip::rules::get diff_over_licon_end]}]
+    set geometry [lieflip::row_geometry $length [llength $columns]]
+    dict with geometry {}
 
     # stack the rows from the bottom strap up
     set gap [lieflip::row_bar_gap]
@@ -261,4 +275,79 @@ proc lieflip::finish_row {proc_name ports} {
     property lieflip_proc $proc_name
     select top cell
     return $ports
+}
+
+# junction areas and perimeters per finger of each device of a planned row
+#
+# Magic splits every source and drain column equally between the fingers beside it,
+# dummies included, and counts the gate edges in the perimeter. The dummies are left
+# out of the result, which is keyed by the drain net of each device.
+proc lieflip::row_junction_sizes {plan} {
+    dict with plan {}
+    set geometry [lieflip::row_geometry $length [llength $columns]]
+    dict with geometry {}
+    set last [expr {[llength $columns] - 1}]
+
+    # share out each column between the fingers beside it
+    set shares {}
+    for {set k 0} {$k <= $last} {incr k} {
+        set left [expr {$k == 0 ? $diff_left : [lindex $x $k-1] + $source_drain / 2.0 + $length}]
+        set right [expr {$k == $last ? $diff_right : [lindex $x $k] + $source_drain / 2.0}]
+        set span [expr {$right - $left}]
+        set beside [expr {($k > 0) + ($k < $last)}]
+        lappend shares [list [expr {$span * $finger / $beside}] [expr {2 * ($span + $finger) / $beside}]]
+    }
+
+    # add up the fingers of each device
+    set totals [dict create]
+    for {set k 0} {$k < [llength $gates]} {incr k} {
+        if {[lindex $gates $k] eq ""} {
+            continue
+        }
+        set pair [lrange $columns $k $k+1]
+        set drains [lsearch -all -inline -exact -not $pair $middle]
+        if {[llength $drains] != 1} {
+            error "lieflip::row_junction_sizes: finger $k lies between columns [join $pair { and }], not one drain and one $middle"
+        }
+        set drain [lindex $drains 0]
+        if {![dict exists $totals $drain]} {
+            dict set totals $drain [dict create fingers 0 ad 0.0 as 0.0 pd 0.0 ps 0.0]
+        }
+        dict set totals $drain fingers [expr {[dict get $totals $drain fingers] + 1}]
+        foreach column [list $k [expr {$k + 1}]] {
+            set side [expr {[lindex $columns $column] eq $middle ? "s" : "d"}]
+            lassign [lindex $shares $column] area perimeter
+            dict set totals $drain a$side [expr {[dict get $totals $drain a$side] + $area}]
+            dict set totals $drain p$side [expr {[dict get $totals $drain p$side] + $perimeter}]
+        }
+    }
+
+    # share them out per finger as switch_junction_sizes does
+    set sizes [dict create]
+    foreach drain [lsort [dict keys $totals]] {
+        set count [dict get $totals $drain fingers]
+        set device [dict create fingers $count finger $finger]
+        foreach key {ad as pd ps} {
+            dict set device $key [expr {round([dict get $totals $drain $key] / $count * 1e4) / 1e4}]
+        }
+        dict set sizes $drain $device
+    }
+    return $sizes
+}
+
+# junctions per finger of each device that matched_pair or mirror draws, drawing nothing
+proc lieflip::row_junctions {row args} {
+    set caller lieflip::row_junctions
+    switch -exact -- $row {
+        matched_pair {
+            set plan [lieflip::pair_plan $caller $args]
+        }
+        mirror {
+            set plan [lieflip::mirror_plan $caller $args]
+        }
+        default {
+            error "$caller: row proc \"$row\" is not one of matched_pair, mirror"
+        }
+    }
+    return [lieflip::row_junction_sizes $plan]
 }

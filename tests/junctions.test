@@ -13,8 +13,12 @@ namespace eval junctions_test {
     variable drawn_cache [dict create]
 
     # device lines that a proc draws: subcircuit, devices, the net of the source
-    # columns, and the switch_junctions options of the call, or "script" and a type
-    # for the one call of that type in the cell's script
+    # columns, and the call that draws them, which is one of
+    #   the switch_junctions options
+    #   "script" and a type, for the one power_switch or diode_mos call of that type
+    #   in the cell's script
+    #   "row", a drain net, matched_pair or mirror, and its options
+    #   "script row" and a drain net, for the one row call in the cell's script
     variable drawn {
         mdde_bridge XSA VP {-type nfet_g5v0d10v5 -width 1000 -finger 25 -length 0.5 -current 5}
         mdde_bridge XSB VN {-type nfet_g5v0d10v5 -width 1000 -finger 25 -length 0.5 -current 5}
@@ -24,6 +28,14 @@ namespace eval junctions_test {
         switch_p_test {XM1 XM2 XM3 XM4 XM5 XM6 XM7 XM8} S {script pfet_g5v0d10v5}
         diode_test {XN1 XN2 XN3 XN4} SN {script nfet_g5v0d10v5}
         diode_test {XP1 XP2 XP3 XP4 XP5 XP6} SP {script pfet_g5v0d10v5}
+        pair_test {XA1 XA2 XA3 XA4} S {script row DA}
+        pair_test {XB1 XB2 XB3 XB4} S {script row DB}
+        mirror_test {XI5 XI6} S {script row IN}
+        mirror_test {XO1 XO2 XO3 XO4 XO7 XO8 XO9 XO10} S {script row OUT}
+        ring_n_test {XI1 XI2} S {script row IN}
+        ring_n_test {XO1 XO2} S {script row OUT}
+        ring_p_test {XI1 XI2} S {script row IN}
+        ring_p_test {XO1 XO2} S {script row OUT}
     }
 
     # cold-start junctions, whose drains are drawn large on purpose
@@ -39,6 +51,22 @@ namespace eval junctions_test {
     variable cold_start_case {
         {cold_start_case XDC} {ad 100 pd 40}
     }
+    variable row_case {
+        row_case {XI1 XI2} S {script row IN}
+        row_case {XO1 XO2} S {script row OUT}
+    }
+    variable row_twice {
+        row_twice {XI1 XI2} S {script row IN}
+    }
+    variable row_garbled {
+        row_garbled {XI1 XI2} S {script row IN}
+    }
+    variable row_missing {
+        row_missing {XI1 XI2} S {script row IN}
+    }
+    variable row_no_drain {
+        row_case {XI1 XI2} S {script row DA}
+    }
 }
 
 # rule sizes of an NMOS of a width at L = 0.5 um
@@ -46,17 +74,26 @@ proc junctions_test::rule {width args} {
     return [lieflip::device_junctions -type nfet_g5v0d10v5 -width $width -length 0.5 {*}$args]
 }
 
-# the power_switch or diode_mos call of one device type in a cell's script
-#
-# A diode's finger count becomes the finger width, so that the options are those
-# of switch_junctions.
-proc junctions_test::script_call {cell type} {
-    variable root
-    set path [file join $root cells $cell.tcl]
+# text of a cell's script with its continued lines joined
+proc junctions_test::script_text {path} {
     set channel [open $path]
     set text [read $channel]
     close $channel
     regsub -all {\\\n\s*} $text " " text
+    return $text
+}
+
+# the power_switch or diode_mos call of one device type in a cell's script
+#
+# A diode's finger count becomes the finger width, so that the options are those
+# of switch_junctions.
+proc junctions_test::script_call {cell type {folder ""}} {
+    variable root
+    if {$folder eq ""} {
+        set folder [file join $root cells]
+    }
+    set path [file join $folder $cell.tcl]
+    set text [junctions_test::script_text $path]
 
     # collect the calls of the type
     set calls {}
@@ -79,25 +116,63 @@ proc junctions_test::script_call {cell type} {
     return [lindex $calls 0]
 }
 
+# the matched_pair or mirror call in a cell's script, as the row proc and its options
+proc junctions_test::row_call {cell {folder ""}} {
+    variable root
+    if {$folder eq ""} {
+        set folder [file join $root cells]
+    }
+    set path [file join $folder $cell.tcl]
+    set text [junctions_test::script_text $path]
+
+    # collect the row calls
+    set calls {}
+    foreach {match proc arguments} [regexp -all -inline \
+            {\[lieflip::(matched_pair|mirror)\s+([^\]]*)\]} $text] {
+        lappend calls [list $proc [dict remove [dict create {*}$arguments] -name]]
+    }
+    if {[llength $calls] != 1} {
+        error "junctions.test: [file tail $path] holds [llength $calls] matched_pair or mirror calls, not one"
+    }
+    return [lindex $calls 0]
+}
+
 # drawn table with the script calls read
-proc junctions_test::resolve {drawn} {
+proc junctions_test::resolve {drawn {folder ""}} {
     set resolved {}
     foreach {subckt names net options} $drawn {
-        if {[lindex $options 0] eq "script"} {
-            set options [junctions_test::script_call $subckt [lindex $options 1]]
+        if {[lrange $options 0 1] eq {script row}} {
+            set options [list row [lindex $options 2] {*}[junctions_test::row_call $subckt $folder]]
+        } elseif {[lindex $options 0] eq "script"} {
+            set options [junctions_test::script_call $subckt [lindex $options 1] $folder]
         }
         lappend resolved $subckt $names $net $options
     }
     return $resolved
 }
 
-# switch_junctions of a call, worked out once
-proc junctions_test::drawn_sizes {options} {
+# origin, sizes, finger width, gate length and type of a drawn entry, worked out once
+proc junctions_test::drawn_device {options} {
     variable drawn_cache
-    if {![dict exists $drawn_cache $options]} {
-        dict set drawn_cache $options [lieflip::switch_junctions {*}$options]
+    if {[dict exists $drawn_cache $options]} {
+        return [dict get $drawn_cache $options]
     }
-    return [dict get $drawn_cache $options]
+    if {[lindex $options 0] eq "row"} {
+        lassign $options - drain row arguments
+        set devices [lieflip::row_junctions $row {*}$arguments]
+        if {![dict exists $devices $drain]} {
+            error "junctions.test: $row draws no device with the drain $drain, only [join [dict keys $devices] {, }]"
+        }
+        set sizes [dict get $devices $drain]
+        set device [dict create origin row_junctions sizes $sizes width [dict get $sizes finger] \
+            length [dict get $arguments -length] type [dict get $arguments -type]]
+    } else {
+        set device [dict create origin switch_junctions sizes [lieflip::switch_junctions {*}$options] \
+            width [dict get $options -finger] length [dict get $options -length] \
+            type [dict get $options -type]]
+    }
+    dict set drawn_cache $options $device
+    return $device
 }
 
 # thick-oxide device lines of a schematic
@@ -199,15 +274,16 @@ proc junctions_test::check_line {device drawn fixed} {
         set origin device_junctions
     } else {
         lassign $entry index net options
-        set expected [junctions_test::drawn_sizes $options]
-        set origin switch_junctions
-        foreach {what value option} [list W $width -finger L $length -length] {
-            if {![lieflip::is_number $value] || abs($value - [dict get $options $option]) > 1e-9} {
-                lappend problems "$what=$value, where the switch draws [dict get $options $option] um"
+        set device [junctions_test::drawn_device $options]
+        set expected [dict get $device sizes]
+        set origin [dict get $device origin]
+        foreach {what value key} [list W $width width L $length length] {
+            if {![lieflip::is_number $value] || abs($value - [dict get $device $key]) > 1e-9} {
+                lappend problems "$what=$value, where $origin draws [dict get $device $key] um"
             }
         }
-        if {[lieflip::device_type junctions.test $model] ne [lieflip::device_type junctions.test [dict get $options -type]]} {
-            lappend problems "is a $model, where the switch is a [dict get $options -type]"
+        if {[lieflip::device_type junctions.test $model] ne [lieflip::device_type junctions.test [dict get $device type]]} {
+            lappend problems "is a $model, where $origin draws a [dict get $device type]"
         }
 
         # swap the sides of a finger written from its source columns
@@ -247,8 +323,10 @@ proc junctions_test::check_line {device drawn fixed} {
 }
 
 # faults of the junction sizes on every device line of some schematics
-proc junctions_test::faults {paths drawn fixed} {
-    set drawn [junctions_test::resolve $drawn]
+#
+# The scripts of the drawn cells are read from folder, cells/ unless given.
+proc junctions_test::faults {paths drawn fixed {folder ""}} {
+    set drawn [junctions_test::resolve $drawn $folder]
     set faults {}
     set count 0
     set fingers [dict create]
@@ -276,10 +354,11 @@ proc junctions_test::faults {paths drawn fixed} {
     # count the fingers of each drawn device
     set index 0
     foreach {subckt names net options} $drawn {
-        set drawn_fingers [dict get [junctions_test::drawn_sizes $options] fingers]
+        set device [junctions_test::drawn_device $options]
+        set drawn_fingers [dict get $device sizes fingers]
         set found [expr {[dict exists $fingers $index] ? [dict get $fingers $index] : 0}]
         if {$found != $drawn_fingers} {
-            lappend faults "$subckt [join $names {, }]: finger count $found, where switch_junctions draws $drawn_fingers"
+            lappend faults "$subckt [join $names {, }]: finger count $found, where [dict get $device origin] draws $drawn_fingers"
         }
         incr index
     }
@@ -290,7 +369,102 @@ proc junctions_test::faults {paths drawn fixed} {
 proc junctions_test::case {name {drawn {}} {fixed {}}} {
     variable cases
     puts "junctions.test: checking the case $name"
-    return [junctions_test::faults [list [file join $cases $name.spice]] $drawn $fixed]
+    return [junctions_test::faults [list [file join $cases $name.spice]] $drawn $fixed $cases]
+}
+
+# row sizes of an NMOS pair at L = 0.5 um, with any option replaced
+proc junctions_test::pair {args} {
+    return [lieflip::row_junctions matched_pair -type nfet_g5v0d10v5 -width 8 -length 0.5 \
+        -fingers 4 {*}$args]
+}
+
+# row sizes of an NMOS mirror of 2 um units at L = 0.5 um, with any option replaced
+proc junctions_test::mirror {args} {
+    return [lieflip::row_junctions mirror -type nfet_g5v0d10v5 -width 2 -length 0.5 -ratio 1 \
+        {*}$args]
+}
+
+# extract a built cell and return its devices as {drain gate source values}
+proc junctions_test::extracted {cell} {
+    variable root
+    set folder [file join $root build mag]
+    if {![file exists [file join $folder $cell.mag]]} {
+        error "junctions.test: $cell is not built: no [file join $folder $cell.mag]"
+    }
+    puts "junctions.test: extracting $cell"
+    set work [makeDirectory junctions_extract_$cell]
+    set search [path search]
+    path search $folder
+    load $cell -silent
+    extract path $work
+    extract all
+    ext2spice lvs
+    ext2spice hierarchy off
+    ext2spice subcircuit top on
+    ext2spice cthresh infinite
+    ext2spice -p $work -o [file join $work $cell.spice]
+    path search $search
+
+    # read the device lines
+    set channel [open [file join $work $cell.spice]]
+    set text [read $channel]
+    close $channel
+    removeDirectory junctions_extract_$cell
+    set devices {}
+    foreach line [split $text \n] {
+        if {[regexp {^X\S+ (\S+) (\S+) (\S+) \S+ sky130_fd_pr__[np]fet_g5v0d10v5 (.*)$} $line \
+                -> drain gate source values]} {
+            lappend devices [list $drain $gate $source [string map {= " "} $values]]
+        }
+    }
+    if {[llength $devices] == 0} {
+        error "junctions.test: the extraction of $cell holds no thick-oxide device"
+    }
+    return $devices
+}
+
+# compare the extracted fingers of a built row cell with row_junctions of its script
+#
+# Magic lumps the ends of the source net onto the dummies, whose gates are on the
+# source, so they are left out.
+proc junctions_test::row_against_extraction {cell} {
+    lassign [junctions_test::row_call $cell] row arguments
+    set sizes [lieflip::row_junctions $row {*}$arguments]
+    set mismatches {}
+    set counts [dict create]
+    foreach device [junctions_test::extracted $cell] {
+        lassign $device drain gate source values
+        if {$gate eq "S"} {
+            continue
+        }
+
+        # turn a finger written from its source
+        if {$drain eq "S"} {
+            set drain $source
+            set values [dict create ad [dict get $values as] as [dict get $values ad] \
+                pd [dict get $values ps] ps [dict get $values pd]]
+        }
+        if {![dict exists $sizes $drain]} {
+            lappend mismatches "a finger drains to $drain, which $row does not draw"
+            continue
+        }
+        dict incr counts $drain
+        foreach key {ad as pd ps} {
+            set drawn [dict get $sizes $drain $key]
+            if {abs([dict get $values $key] - $drawn) > 1e-6} {
+                lappend mismatches "$drain $key [dict get $values $key], row_junctions $drawn"
+            }
+        }
+    }
+
+    # count the fingers of each device
+    dict for {drain device} $sizes {
+        set found [expr {[dict exists $counts $drain] ? [dict get $counts $drain] : 0}]
+        if {$found != [dict get $device fingers]} {
+            lappend mismatches "$drain has $found extracted fingers, row_junctions [dict get $device fingers]"
+        }
+    }
+    return [expr {[llength $mismatches] ? [join [lsort -unique $mismatches] {; }] : "match"}]
 }
 
 # Finger count
@@ -464,5 +638,154 @@ test junctions-4.10 {a switch finger written from its source without swapped siz
 test junctions-4.11 {a switch with a finger missing is reported} -body {
     junctions_test::case switch_short $junctions_test::switch_case
 } -result {{switch_case XM1, XM2: finger count 1, where switch_junctions draws 2}}
+
+# Row junctions
+
+test junctions-5.1 {the pair of pair_test takes half of each inner column per side} -body {
+    lieflip::row_junctions matched_pair -type nfet_g5v0d10v5 -width 8 -length 1 -fingers 4
+} -result {DA {fingers 4 finger 2 ad 0.28 as 0.28 pd 2.28 ps 2.28} DB {fingers 4 finger 2 ad 0.28 as 0.28 pd 2.28 ps 2.28}}
+
+test junctions-5.2 {the mirror of mirror_test gives its input and output fingers} -body {
+    lieflip::row_junctions mirror -type pfet_g5v0d10v5 -width 4 -length 1 -ratio 4
+} -result {IN {fingers 2 finger 2 ad 0.28 as 0.28 pd 2.28 ps 2.28} OUT {fingers 8 finger 2 ad 0.28 as 0.28 pd 2.28 ps 2.28}}
+
+test junctions-5.3 {the narrowest pair finger} -body {
+    junctions_test::pair -width 1.68
+} -result {DA {fingers 4 finger 0.42 ad 0.0588 as 0.0588 pd 0.7 ps 0.7} DB {fingers 4 finger 0.42 ad 0.0588 as 0.0588 pd 0.7 ps 0.7}}
+
+test junctions-5.4 {a pair finger just below difftap.2 is refused} -body {
+    refused junctions_test::pair -width 1.66
+} -returnCodes error -result {lieflip::row_junctions: device width 1.66 um splits into 4 fingers of 0.415 um, below the 0.42 um of difftap.2}
+
+test junctions-5.5 {the widest pair finger} -body {
+    dict get [junctions_test::pair -width 100.64] DA
+} -result {fingers 4 finger 25.16 ad 3.5224 as 3.5224 pd 25.44 ps 25.44}
+
+test junctions-5.6 {a pair finger just above the widest is refused} -body {
+    refused junctions_test::pair -width 100.66
+} -returnCodes error -result {lieflip::row_junctions: device width 100.66 um splits into 4 fingers of 25.165 um, above 25.16 um, so the middle of a finger would lie more than 15.00 um from the ring (LU.2)}
+
+test junctions-5.7 {the mirror takes ratios of 1 and 64} -body {
+    lmap ratio {1 64} {dict get [junctions_test::mirror -ratio $ratio] OUT fingers}
+} -result {2 128}
+
+test junctions-5.8 {a mirror ratio of 0 is refused} -body {
+    refused junctions_test::mirror -ratio 0
+} -returnCodes error -result {lieflip::row_junctions: ratio must be a whole number from 1 to 64, not "0"}
+
+test junctions-5.9 {a mirror ratio of 65 is refused} -body {
+    refused junctions_test::mirror -ratio 65
+} -returnCodes error -result {lieflip::row_junctions: ratio must be a whole number from 1 to 64, not "65"}
+
+test junctions-5.10 {a pair of 8 fingers per device keeps the share of 4} -body {
+    dict get [junctions_test::pair -width 16 -fingers 8] DB
+} -result {fingers 8 finger 2 ad 0.28 as 0.28 pd 2.28 ps 2.28}
+
+test junctions-5.11 {a pair of 3 fingers per device is refused} -body {
+    refused junctions_test::pair -width 6 -fingers 3
+} -returnCodes error -result {lieflip::row_junctions: fingers per device must be a whole multiple of 4, not "3", so that the ABBA units of two fingers share one centroid}
+
+test junctions-5.12 {the gate length leaves the shares alone} -body {
+    lmap length {0.5 16} {dict get [junctions_test::mirror -length $length] IN}
+} -result {{fingers 2 finger 1 ad 0.14 as 0.14 pd 1.28 ps 1.28} {fingers 2 finger 1 ad 0.14 as 0.14 pd 1.28 ps 1.28}}
+
+# Both row procs refuse a gate below hvpoly.13, so the plan is edited to reach a gate
+# short enough for the metal1 column pitch to set the span.
+test junctions-5.13 {the wider of the licon span and the metal1 pitch sets the share} -body {
+    lmap length {0.1 0.5} {
+        set plan [lieflip::pair_plan junctions.test {-type nfet_g5v0d10v5 -width 8 -length 1 -fingers 4}]
+        dict set plan length $length
+        dict get [lieflip::row_junction_sizes $plan] DA
+    }
+} -result {{fingers 4 finger 2 ad 0.36 as 0.36 pd 2.36 ps 2.36} {fingers 4 finger 2 ad 0.28 as 0.28 pd 2.28 ps 2.28}}
+
+test junctions-5.14 {the row junctions draw no cell} -body {
+    set before [cellname list allcells]
+    junctions_test::pair
+    junctions_test::mirror
+    expr {[cellname list allcells] eq $before}
+} -result 1
+
+test junctions-5.15 {a width with a unit suffix is refused} -body {
+    refused junctions_test::pair -width 8u
+} -returnCodes error -result {lieflip::row_junctions: device width must be a number in um, not "8u"}
+
+test junctions-5.16 {a finger count in words is refused} -body {
+    refused junctions_test::pair -fingers four
+} -returnCodes error -result {lieflip::row_junctions: fingers per device must be a whole multiple of 4, not "four", so that the ABBA units of two fingers share one centroid}
+
+test junctions-5.17 {a decimal ratio is refused} -body {
+    refused junctions_test::mirror -ratio 4.0
+} -returnCodes error -result {lieflip::row_junctions: ratio must be a whole number from 1 to 64, not "4.0"}
+
+test junctions-5.18 {an unknown row proc is refused} -body {
+    refused lieflip::row_junctions pair -type nfet_g5v0d10v5 -width 8 -length 0.5 -fingers 4
+} -returnCodes error -result {lieflip::row_junctions: row proc "pair" is not one of matched_pair, mirror}
+
+test junctions-5.19 {an option of the other row proc is refused} -body {
+    refused junctions_test::pair -ratio 4
+} -returnCodes error -match glob -result {lieflip::row_junctions: unknown option -ratio *}
+
+test junctions-5.20 {an option without its value is refused} -body {
+    refused junctions_test::mirror -ratio
+} -returnCodes error -result {lieflip::row_junctions: options come in -name value pairs}
+
+test junctions-5.21 {the row test instances take the calls of their cell scripts} -body {
+    lmap cell {pair_test mirror_test ring_n_test ring_p_test} {
+        junctions_test::row_call $cell
+    }
+} -result {{matched_pair {-type nfet_g5v0d10v5 -width 8 -length 1 -fingers 4}} {mirror {-type pfet_g5v0d10v5 -width 4 -length 1 -ratio 4}} {mirror {-type pfet_g5v0d10v5 -width 1 -length 0.5 -ratio 1}} {mirror {-type nfet_g5v0d10v5 -width 1 -length 0.5 -ratio 1}}}
+
+# Rows against Magic's extraction
+
+test junctions-6.1 {every extracted finger of pair_test has its row junctions} -body {
+    junctions_test::row_against_extraction pair_test
+} -result match
+
+test junctions-6.2 {every extracted finger of mirror_test has its row junctions} -body {
+    junctions_test::row_against_extraction mirror_test
+} -result match
+
+test junctions-6.3 {every extracted finger of ring_n_test has its row junctions} -body {
+    junctions_test::row_against_extraction ring_n_test
+} -result match
+
+test junctions-6.4 {every extracted finger of ring_p_test has its row junctions} -body {
+    junctions_test::row_against_extraction ring_p_test
+} -result match
+
+# Row schematic cases
+
+test junctions-7.1 {a clean row case has no fault} -body {
+    junctions_test::case row_clean $junctions_test::row_case
+} -result {}
+
+test junctions-7.2 {a row finger with the single-finger rule is reported} -body {
+    junctions_test::case row_rule $junctions_test::row_case
+} -result {{row_rule.spice:6 XO2: ad is 0.285, where row_junctions gives 0.14} {row_rule.spice:6 XO2: as is 0.285, where row_junctions gives 0.14} {row_rule.spice:6 XO2: pd is 2.57, where row_junctions gives 1.28} {row_rule.spice:6 XO2: ps is 2.57, where row_junctions gives 1.28}}
+
+test junctions-7.3 {a row with a finger missing is reported} -body {
+    junctions_test::case row_short $junctions_test::row_case
+} -result {{row_case XO1, XO2: finger count 1, where row_junctions draws 2}}
+
+test junctions-7.4 {a row finger of another width, length or type is reported} -body {
+    junctions_test::case row_width $junctions_test::row_case
+} -result {{row_width.spice:5 XO1: W=2, where row_junctions draws 1 um} {row_width.spice:6 XO2: L=1, where row_junctions draws 0.5 um} {row_width.spice:6 XO2: is a sky130_fd_pr__pfet_g5v0d10v5, where row_junctions draws a nfet_g5v0d10v5}}
+
+test junctions-7.5 {a script with two row calls fails the check} -body {
+    junctions_test::case row_twice $junctions_test::row_twice
+} -returnCodes error -result {junctions.test: row_twice.tcl holds 2 matched_pair or mirror calls, not one}
+
+test junctions-7.6 {a row call with a unit on its width fails the check} -body {
+    junctions_test::case row_garbled $junctions_test::row_garbled
+} -returnCodes error -result {lieflip::row_junctions: unit width must be a number in um, not "2u"}
+
+test junctions-7.7 {a row without a script fails the check} -body {
+    junctions_test::case row_missing $junctions_test::row_missing
+} -returnCodes error -match glob -result {couldn't open "*row_missing.tcl": no such file or directory}
+
+test junctions-7.8 {a drain net that the row does not draw fails the check} -body {
+    junctions_test::case row_clean $junctions_test::row_no_drain
+} -returnCodes error -result {junctions.test: mirror draws no device with the drain DA, only IN, OUT}
 
 cleanupTests
