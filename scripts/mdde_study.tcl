@@ -233,13 +233,30 @@ proc study::figures {log} {
 }
 
 # start one run in the background
+#
+# The shell prints the status and the time once ngspice has ended, and the
+# channel's reader collects them.
 proc study::start {run} {
+    variable output
     set folder [study::prepare $run]
-    # time the run in the shell, because the runs are collected in start order
     set script "cd '$folder' && start=\$(date +%s%N); ngspice -b deck.sp > run.log 2>&1; code=\$?;\
         echo status \$code; echo nanoseconds \$((\$(date +%s%N) - start))"
     set channel [open |[list sh -c $script] r]
+    fconfigure $channel -blocking 0
+    set output($channel) ""
+    fileevent $channel readable [list study::collect $channel]
     return [list $channel $folder]
+}
+
+# gather what a run's shell prints, and queue the run once it has ended
+proc study::collect {channel} {
+    variable output
+    variable ended
+    append output($channel) [read $channel]
+    if {[eof $channel]} {
+        fileevent $channel readable {}
+        lappend ended $channel
+    }
 }
 
 # whether a run stopped with 'timestep too small' on its first try
@@ -251,9 +268,7 @@ proc study::retry_needed {status log retried} {
 #
 # Return ok, problem, or retry for a first run that stopped with 'timestep too
 # small', which runs again once with gmin raised from 1e-12 to 1e-10.
-proc study::finish {run channel folder} {
-    set result [read $channel]
-    catch {close $channel}
+proc study::finish {run result folder} {
     set status [expr {[regexp {status (\d+)} $result -> code] ? $code : "none"}]
     if {[regexp {nanoseconds (\d+)} $result -> nanoseconds]} {
         set seconds [format %.1f [expr {$nanoseconds / 1e9}]]
@@ -309,21 +324,31 @@ proc study::main {names} {
         }
     }
 
-    # keep at most the worker count running
+    # keep at most the worker count running, and finish each run as it ends
+    variable output
+    variable ended {}
     set queue $runs
-    set running {}
+    set running [dict create]
     set failed 0
-    while {[llength $queue] || [llength $running]} {
-        while {[llength $queue] && [llength $running] < $workers} {
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $workers} {
             set run [lindex $queue 0]
             set queue [lrange $queue 1 end]
             study::say "starting [lindex $run 0]"
-            lappend running [list $run {*}[study::start $run]]
+            lassign [study::start $run] channel folder
+            dict set running $channel [list $run $folder]
         }
-        set waiting [lindex $running 0]
-        set running [lrange $running 1 end]
-        lassign $waiting run channel folder
-        switch [study::finish $run $channel $folder] {
+        if {![llength $ended]} {
+            vwait study::ended
+        }
+        set channel [lindex $ended 0]
+        set ended [lrange $ended 1 end]
+        lassign [dict get $running $channel] run folder
+        dict unset running $channel
+        set result $output($channel)
+        unset output($channel)
+        catch {close $channel}
+        switch [study::finish $run $result $folder] {
             retry {
                 set again [lrange [concat $run [lrepeat 7 {}]] 0 5]
                 lappend again 1

@@ -212,4 +212,38 @@ tcltest::test study-5.6 {at 150 Hz, a run that stopped 1 us short prints no numb
     study_test::cycle_supply {50e-6 2e-6 7e-6 3e-6 1e-6} [expr {5 / 150.0 - 1e-6}] 5 150.0
 } -result {none sense_supply_worst_ua}
 
+tcltest::test study-6.1 {a run that ends first is finished first, whatever its start order} -setup {
+    set saved [list [info body study::runs] [info args study::prepare] [info body study::prepare] \
+        [info body study::say] $study::workers]
+    set study_test::base [file join [tcltest::temporaryDirectory] study_order]
+    file delete -force $study_test::base
+    proc study::runs {} {
+        return {{slow slow.sp tt_27 {} 1 {}} {fast fast.sp tt_27 {} 1 {}}}
+    }
+    proc study::prepare {run} {
+        set folder [file join $study_test::base [lindex $run 0]]
+        file mkdir $folder
+        set stop [expr {[lindex $run 0] eq "slow" ? "40m" : "1u"}]
+        set channel [open [file join $folder deck.sp] w]
+        puts $channel "* [lindex $run 0] run\nV1 a 0 sin(0 1 1k)\nR1 a 0 1k\n.control\ntran 1u $stop\necho \"figure = 1\"\n.endc\n.end"
+        close $channel
+        return $folder
+    }
+    set study::workers 2
+    set study_test::said {}
+    proc study::say {text} {
+        lappend ::study_test::said $text
+    }
+} -body {
+    puts "study.test: running a slow and a fast ngspice run side by side"
+    set failed [study::main {}]
+    list $failed [lsearch -all -inline -glob $study_test::said "* done in *"]
+} -cleanup {
+    lassign $saved runs arguments body say study::workers
+    proc study::runs {} $runs
+    proc study::prepare $arguments $body
+    proc study::say {text} $say
+    file delete -force $study_test::base
+} -match glob -result {0 {{fast done in * s} {slow done in * s}}}
+
 tcltest::cleanupTests
