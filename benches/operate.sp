@@ -1,6 +1,6 @@
 * MDDE bridge in operation, clocked and settled
 .param vdd=5.0
-.param cycles=2 max_step=5u save=0 settle=5u vclock={vdd}
+.param cycles=2 max_step=1u trtol=1 gear=1 save=0 settle=5u vclock={vdd}
 .param vdrop=0.05
 
 * start VRECT near where each load settles
@@ -55,8 +55,8 @@ Bclk_b clk_b 0 v = v(clk_b_run) + (time < 10n ? {vclock} * (1 - time / 10n) : 0)
 * step marks from each clock edge until the ring has decayed
 *
 * Every corner of a PWL source is a breakpoint, so this source, which drives
-* nothing, keeps the step at 1 us or less for 60 us from each flip while the
-* maximum step between flips is coarse. It repeats every half period.
+* nothing, keeps the step at 1 us or less for 60 us from each flip when a run
+* sets max_step coarser than that. It repeats every half period.
 Vmarks marks 0 pwl(
 + 0u 0 1u 1 2u 0 3u 1 4u 0 5u 1 6u 0 7u 1 8u 0 9u 1
 + 10u 0 11u 1 12u 0 13u 1 14u 0 15u 1 16u 0 17u 1 18u 0 19u 1
@@ -71,6 +71,8 @@ Rmarks marks 0 1meg
 .csparam fp={fp}
 .csparam cycles={cycles}
 .csparam max_step={max_step}
+.csparam trtol={trtol}
+.csparam gear={gear}
 .csparam save={save}
 .csparam settle={settle}
 
@@ -84,6 +86,21 @@ set num_threads=1
 * and stopped the run with 'timestep too small' at ss -40 C, 200 kohm.
 option reltol=1e-4 abstol=1e-10
 option rshunt=1e10
+
+* integrate with gear at 1 us and the truncation error held to its estimate
+*
+* A step far longer than a latch's regeneration time lets the trapezoidal rule
+* carry a clock or reset edge into an element's latch. After a reset edge that
+* completed inside one 4.5 us step, the next step put the latch of the P-type
+* element on VP at its saddle for 350 us at 92 uA. At 1 us with trtol 1 a reset
+* edge still set the latch of the P-type element on VN with no set input, and
+* its main conducted for 300 us early. The gear method carries no derivative
+* from the step before, and with it every printed figure agrees with a run at
+* 0.1 us.
+option trtol=$&trtol
+if gear > 0
+  option method=gear
+end
 
 * run whole cycles
 let period = 1 / fp
