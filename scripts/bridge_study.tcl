@@ -16,8 +16,35 @@ namespace eval bridge {
 
     # corners of each group of runs
     variable width_corners {tt_27 ss_125}
-    variable step_corners {tt_27 ss_m40}
+    variable step_corners {tt_27 ss_m40 ss_125 ff_125}
     variable trace_corners {tt_27 ss_m40}
+    variable stress_corners {tt_27 ss_m40}
+
+    # transducer currents and loads of the step comparison, the rows' points
+    # and the point where the latch rested at its saddle
+    variable step_points {{600u 10k} {600u 20k} {600u 200k} {500u 200k}}
+
+    # settings of each group of step runs, the fine ones at a tenth of the
+    # bench's step
+    variable step_groups {
+        step {}
+        step_fine {max_step=0.1u}
+        step_trap {gear=0}
+        step_trap_fine {gear=0 max_step=0.1u}
+        step_former {gear=0 trtol=7 max_step=5u}
+    }
+
+    # each compared group and the fine group that it is held to
+    variable step_pairs {step step_fine step_trap step_trap_fine step_former step_trap_fine}
+
+    # largest difference from the fine run of each figure, in its own unit
+    variable step_tolerances {
+        sense_supply_cycle_0 1 sense_supply_cycle_1 1 mdde_drop_mv 1
+        vf1_v 0.02 vf2_v 0.02 vrect_v 0.01 reverse_charge_pct 0.02
+    }
+
+    # loads of the stress scan
+    variable stress_loads {20k 200k}
 
     # inductor current above which a flip switch counts as conducting, in A
     variable conducting 1e-3
@@ -34,7 +61,11 @@ proc bridge::runs {} {
     variable boots
     variable width_corners
     variable step_corners
+    variable step_points
+    variable step_groups
     variable trace_corners
+    variable stress_corners
+    variable stress_loads
     set runs {}
 
     # sweep the flip switch width
@@ -45,15 +76,34 @@ proc bridge::runs {} {
     }
 
     # start the drivers from 1.3 V of VRECT_A, with the clock and with it held low
-    lappend runs [list low_supply_ss_m40 $deck ss_m40 {rl=10k vinit=1.3 cycles=3 save=1} 1 {}]
+    #
+    # These runs take the trapezoidal rule with trtol at 7. With trtol at 1 the
+    # run with the clock, and with the gear method the run without it, stopped
+    # with 'timestep too small' on the deep n-well diode of switch B, with gmin
+    # at 1e-12 and at 1e-10.
+    lappend runs [list low_supply_ss_m40 $deck ss_m40 \
+        {rl=10k vinit=1.3 cycles=3 save=1 gear=0 trtol=7} 1 {}]
     lappend runs [list low_supply_no_clock_ss_m40 $deck ss_m40 \
-        {rl=10k vinit=1.3 cycles=3 save=1 vclock=0} 1 {}]
+        {rl=10k vinit=1.3 cycles=3 save=1 vclock=0 gear=0 trtol=7} 1 {}]
 
-    # check the time step against the bench's default
+    # compare the bench's step with a fine run, the trapezoidal rule with its own
+    # fine run, and the former step with that
     foreach corner $step_corners {
-        lappend runs [list step_default_$corner $deck $corner {rl=20k} 1 {}]
-        lappend runs [list step_1u_$corner $deck $corner {rl=20k max_step=1u} 1 {}]
-        lappend runs [list step_100n_$corner $deck $corner {rl=20k max_step=0.1u} 1 {}]
+        foreach point $step_points {
+            lassign $point current load
+            set tag ${current}_${load}_$corner
+            set parameters [list ip=$current rl=$load]
+            foreach {group settings} $step_groups {
+                lappend runs [list ${group}_$tag $deck $corner [concat $parameters $settings] 1 {}]
+            }
+        }
+    }
+
+    # keep the waveforms for the stress scan
+    foreach corner $stress_corners {
+        foreach load $stress_loads {
+            lappend runs [list stress_${load}_$corner $deck $corner [list rl=$load save=1] 1 {}]
+        }
     }
 
     # keep the waveforms for the flip switch figures
@@ -541,34 +591,122 @@ proc bridge::table {title names figures} {
     return [concat $lines $notes [list ""]]
 }
 
-# departures of the step checks from the default step
+# compare one run's figures with the fine run's, each against its tolerance
+#
+# Returns a row {figure value fine difference tolerance verdict} for every figure
+# of the tolerances. A figure that either run lacks is a miss, never a pass.
+proc bridge::step_rows {results fine tolerances} {
+    set rows {}
+    dict for {figure tolerance} $tolerances {
+        set values [lmap run [list $results $fine] {
+            expr {[dict exists $run $figure] ? [dict get $run $figure] : ""}
+        }]
+        lassign $values value reference
+        if {![string is double -strict $value] || ![string is double -strict $reference]} {
+            lappend rows [list $figure $value $reference - $tolerance "not measured"]
+            continue
+        }
+        set difference [expr {$value - $reference}]
+        set verdict [expr {abs($difference) <= $tolerance ? "within" : "miss"}]
+        lappend rows [list $figure $value $reference $difference $tolerance $verdict]
+    }
+    return $rows
+}
+
+# table of the step comparison, and the number of the bench's rows outside
+# their tolerance
 proc bridge::step_table {} {
     variable step_corners
-    set figures {vrect_v mdde_drop_mv reverse_charge_pct vf1_v vf2_v}
-    set rows [list {run vrect_pct mdde_drop_pct reverse_charge_pct vf1_mv vf2_mv}]
+    variable step_points
+    variable step_pairs
+    variable step_tolerances
+    set lines [list "Step comparison against the fine runs, in each figure's own unit" ""]
+    set heading [list point figure tolerance]
+    foreach {group fine} $step_pairs {
+        lappend heading $group $fine difference verdict
+    }
+    lappend lines [join $heading \t]
+    set misses 0
     foreach corner $step_corners {
-        set reference [bridge::results step_default_$corner]
-        foreach step {1u 100n} {
-            set name step_${step}_$corner
-            set results [bridge::results $name]
-            set row [list $name]
-            foreach figure $figures {
-                if {![dict exists $results $figure] || ![dict exists $reference $figure]} {
-                    lappend row -
-                } elseif {[string match vf* $figure]} {
-                    lappend row [format %+.1f [expr {1e3 * ([dict get $results $figure] - [dict get $reference $figure])}]]
-                } else {
-                    lappend row [format %+.2f [expr {100.0 * ([dict get $results $figure] / [dict get $reference $figure] - 1)}]]
-                }
+        foreach point $step_points {
+            lassign $point current load
+            set tag ${current}_${load}_$corner
+            set columns {}
+            foreach {group fine} $step_pairs {
+                lappend columns [bridge::step_rows [bridge::results ${group}_$tag] \
+                    [bridge::results ${fine}_$tag] $step_tolerances]
             }
-            lappend rows $row
+            set index 0
+            dict for {figure tolerance} $step_tolerances {
+                set cells [list $tag $figure $tolerance]
+                foreach rows $columns {
+                    lassign [lindex $rows $index] - value reference difference - verdict
+                    lappend cells [bridge::number $value] [bridge::number $reference] \
+                        [bridge::number $difference] $verdict
+                }
+                if {[lindex $columns 0 $index 5] ne "within"} {
+                    incr misses
+                }
+                lappend lines [join $cells \t]
+                incr index
+            }
         }
     }
-    set lines [list "Step checks against the default step, in % (vf in mV)" ""]
-    foreach row $rows {
-        lappend lines [format "%-22s %10s %14s %19s %8s %8s" {*}$row]
+    lappend lines "" "$misses rows of the bench's step outside their tolerance" ""
+    return [list $lines $misses]
+}
+
+# a number as printed in a table, or the text as it is
+proc bridge::number {value} {
+    if {[string is double -strict $value]} {
+        return [format %.5g $value]
     }
-    return [concat $lines [list ""]]
+    return $value
+}
+
+# scan the kept waves of a stress run and add the stress figures to its figures.txt
+#
+# The scan reads the deck that ran and every file that it includes, so every
+# device of the schematic is covered, inner nets too.
+proc bridge::stress {run} {
+    variable root
+    set name [lindex $run 0]
+    set folder [file join $root build bridge_study $name]
+    study::say "scanning the waves of $name for oxide stress"
+    set channel [open [file join $folder figures.txt] a]
+    try {
+        if {[catch {stress::scan [file join $folder deck.sp] [file join $folder waves.raw]} result]} {
+            puts $channel "problem: $result"
+            study::say "$name: $result"
+            return 0
+        }
+        dict for {figure value} [bridge::stress_figures $result] {
+            puts $channel "$figure = $value"
+        }
+    } finally {
+        close $channel
+    }
+    return 1
+}
+
+# the largest |Vgs| and |Vgd| of a stress scan, each with its device and time
+proc bridge::stress_figures {result} {
+    set figures [dict create]
+    foreach kind {vgs vgd} {
+        set best ""
+        foreach device [dict get $result devices] {
+            if {$best eq "" || [dict get $device $kind] > [dict get $best $kind]} {
+                set best $device
+            }
+        }
+        if {$best eq ""} {
+            error "bridge: the stress scan holds no device"
+        }
+        dict set figures ${kind}_max_v [dict get $best $kind]
+        dict set figures ${kind}_max_device [dict get $best name]
+        dict set figures ${kind}_max_time_s [dict get $best ${kind}_time]
+    }
+    return $figures
 }
 
 # write the summary of every run
@@ -582,9 +720,12 @@ proc bridge::summary {} {
     lappend lines {*}[bridge::table "Drivers from 1.3 V, ss_m40, rl=10k, three cycles" \
         [lsearch -all -inline $names low_supply_*] \
         {vf1_v vf2_v vstart1_v vstart2_v vrect_v vrect_start_v vrect_end_v seconds}]
-    lappend lines {*}[bridge::table "Step checks, rl=20k" [lsearch -all -inline $names step_*] \
-        {vrect_v mdde_drop_mv reverse_charge_pct vf1_v vf2_v seconds}]
-    lappend lines {*}[bridge::step_table]
+    lappend lines {*}[bridge::table "Step comparison runs" [lsearch -all -inline $names step_*] \
+        {vrect_v mdde_drop_mv reverse_charge_pct vf1_v vf2_v sense_supply_cycle_0 sense_supply_cycle_1 seconds}]
+    lappend lines {*}[lindex [bridge::step_table] 0]
+    lappend lines {*}[bridge::table "Oxide stress over the whole run, ip=600u" \
+        [lsearch -all -inline $names stress_*] \
+        {vgs_max_v vgs_max_device vgs_max_time_s vgd_max_v vgd_max_device vgd_max_time_s vrect_peak_v}]
     lappend lines {*}[bridge::table "Flip switch traces over the last cycle" \
         [concat [lsearch -all -inline $names trace_*] low_supply_ss_m40] \
         {current_a_peak_ma current_b_peak_ma vgs_a_min_v vgs_a_points vgs_b_min_v vgs_b_points lx_over_vp_cycle_v ly_over_vn_cycle_v lx_over_vp_v ly_over_vn_v vrect_end_v}]
@@ -618,11 +759,17 @@ proc bridge::main {names} {
         if {![bridge::trace $run]} {
             incr failed
         }
+        if {[string match stress_* [lindex $run 0]] && ![bridge::stress $run]} {
+            incr failed
+        }
     }
 
     bridge::summary
     return $failed
 }
+
+# take the stress scan, which reads raw files with bridge::read_raw above
+source [file join [file dirname [file normalize [info script]]] stress_scan.tcl]
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     study::run_as_script bridge bridge::main

@@ -89,7 +89,7 @@ tcltest::test bridge-2.1 {every run has its own name and a known corner} -body {
         study::corner $corner
     }
     list [expr {[llength $names] == [llength [lsort -unique $names]]}] $corners
-} -result {1 {ss_125 ss_m40 tt_27}}
+} -result {1 {ff_125 ss_125 ss_m40 tt_27}}
 
 tcltest::test bridge-2.2 {every width runs at both width corners with its boot capacitor} -body {
     lmap run [bridge::runs] {
@@ -100,7 +100,24 @@ tcltest::test bridge-2.2 {every width runs at both width corners with its boot c
 
 tcltest::test bridge-2.3 {the runs that keep waves} -body {
     lmap run [bridge::runs] {expr {"save=1" in [lindex $run 3] ? [lindex $run 0] : [continue]}}
-} -result {low_supply_ss_m40 low_supply_no_clock_ss_m40 trace_tt_27 trace_ss_m40}
+} -result {low_supply_ss_m40 low_supply_no_clock_ss_m40 stress_20k_tt_27 stress_200k_tt_27 stress_20k_ss_m40 stress_200k_ss_m40 trace_tt_27 trace_ss_m40}
+
+tcltest::test bridge-2.4 {every step point runs each group of the step comparison} -body {
+    set found {}
+    foreach run [bridge::runs] {
+        if {[string match *_500u_200k_ss_125 [lindex $run 0]]} {
+            lappend found [lindex $run 0] [lindex $run 3]
+        }
+    }
+    set found
+} -result {step_500u_200k_ss_125 {ip=500u rl=200k} step_fine_500u_200k_ss_125 {ip=500u rl=200k max_step=0.1u} step_trap_500u_200k_ss_125 {ip=500u rl=200k gear=0} step_trap_fine_500u_200k_ss_125 {ip=500u rl=200k gear=0 max_step=0.1u} step_former_500u_200k_ss_125 {ip=500u rl=200k gear=0 trtol=7 max_step=5u}}
+
+tcltest::test bridge-2.5 {every compared group is held to a fine group at a tenth of the bench's step} -body {
+    set groups [dict create {*}$bridge::step_groups]
+    lmap {group fine} $bridge::step_pairs {
+        list [dict exists $groups $group] [dict get $groups $fine]
+    }
+} -result {{1 max_step=0.1u} {1 {gear=0 max_step=0.1u}} {1 {gear=0 max_step=0.1u}}}
 
 tcltest::test bridge-3.1 {Magic gives the junctions of the bridge's own 1000 um switch} -body {
     puts "bridge_study.test: working out the junctions in Magic"
@@ -322,6 +339,51 @@ tcltest::test bridge-5.9 {a run whose raw file is missing records a problem and 
     set lines [bridge::read_lines [file join $folder figures.txt]]
     file delete -force $folder
     list $done [llength $lines] [string match "problem: bridge: no raw file */$name/waves.raw" [lindex $lines end]]
+} -result {0 2 1}
+
+tcltest::test bridge-6.1 {a difference just inside its tolerance is within, one just past it is a miss} -body {
+    lmap row [bridge::step_rows {vrect_v 4.8099 vf1_v 2.9201} {vrect_v 4.80 vf1_v 2.90} {vrect_v 0.01 vf1_v 0.02}] {
+        list [lindex $row 0] [format %.4f [lindex $row 3]] [lindex $row 5]
+    }
+} -result {{vrect_v 0.0099 within} {vf1_v 0.0201 miss}}
+
+tcltest::test bridge-6.2 {a difference counts in both senses} -body {
+    lmap row [bridge::step_rows {sense_supply_cycle_1 4.0} {sense_supply_cycle_1 5.1} {sense_supply_cycle_1 1}] {
+        lindex $row 5
+    }
+} -result miss
+
+tcltest::test bridge-6.3 {a figure missing from either run is a miss, never a pass} -body {
+    lmap row [bridge::step_rows {mdde_drop_mv 49.7 vf2_v {not measured}} {mdde_drop_mv 49.7} \
+        {mdde_drop_mv 1 vf2_v 0.02 vrect_v 0.01}] {lindex $row 5}
+} -result {within {not measured} {not measured}}
+
+tcltest::test bridge-6.4 {the largest |Vgs| and |Vgd| are picked with their devices, larger value second} -body {
+    bridge::stress_figures {devices {
+        {name x.a vgs 5.10 vgs_time 1e-3 vgd 4.00 vgd_time 2e-3}
+        {name x.b vgs 5.11 vgs_time 3e-3 vgd 4.01 vgd_time 4e-3}}}
+} -result {vgs_max_v 5.11 vgs_max_device x.b vgs_max_time_s 3e-3 vgd_max_v 4.01 vgd_max_device x.b vgd_max_time_s 4e-3}
+
+tcltest::test bridge-6.5 {the largest |Vgs| and |Vgd| are picked with their devices, larger value first} -body {
+    bridge::stress_figures {devices {
+        {name x.a vgs 5.11 vgs_time 1e-3 vgd 4.00 vgd_time 2e-3}
+        {name x.b vgs 5.10 vgs_time 3e-3 vgd 4.01 vgd_time 4e-3}}}
+} -result {vgs_max_v 5.11 vgs_max_device x.a vgs_max_time_s 1e-3 vgd_max_v 4.01 vgd_max_device x.b vgd_max_time_s 4e-3}
+
+tcltest::test bridge-6.6 {a scan with no device is an error} -body {
+    bridge::stress_figures {devices {}}
+} -returnCodes error -result {bridge: the stress scan holds no device}
+
+tcltest::test bridge-6.7 {a stress run whose waves are missing records a problem and no figure} -body {
+    set name bridge_test_stress
+    set folder [file join $bridge_test::root build bridge_study $name]
+    file delete -force $folder
+    file mkdir $folder
+    bridge::write_lines [file join $folder figures.txt] {{seconds = 1.0}}
+    set done [bridge::stress [list $name operate.sp tt_27 {rl=20k save=1} 1 {}]]
+    set lines [bridge::read_lines [file join $folder figures.txt]]
+    file delete -force $folder
+    list $done [llength $lines] [string match "problem: *" [lindex $lines end]]
 } -result {0 2 1}
 
 file delete -force $bridge_test::folder
