@@ -95,8 +95,8 @@ option rshunt=1e10
 * element on VP at its saddle for 350 us at 92 uA. At 1 us with trtol 1 a reset
 * edge still set the latch of the P-type element on VN with no set input, and
 * its main conducted for 300 us early. The gear method carries no derivative
-* from the step before, and with it every printed figure agrees with a run at
-* 0.1 us.
+* from the step before, and with it the drop, Vf, VRECT, reverse charge and
+* per-cycle supply agree with a run at 0.1 us at the rows' points.
 option trtol=$&trtol
 if gear > 0
   option method=gear

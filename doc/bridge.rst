@@ -106,9 +106,13 @@ The run starts settled just before the flip that raises VP, with VRECT from
 Both clocks start high and fall at once, which resets both drivers, and the
 inductor is joined only after those resets, because the operating point leaves the
 driver's gate state open. The transducer current and the clock start after
-``settle`` (5 us). Two whole cycles follow, with a maximum step of 5 us and PWL
-marks that hold the step at 1 us or less for 60 us from each clock edge, at
-reltol 1e-4 and abstol 0.1 nA.
+``settle`` (5 us). Two whole cycles follow, with a maximum step of 1 us and the
+truncation-error factor trtol at 1, at reltol 1e-4 and abstol 0.1 nA (see Time
+step). A run that sets ``max_step`` coarser keeps 1 us for 60 us from each clock
+edge, by the corners of a PWL source that drives nothing. The run ends at the
+stop time that ``tran`` receives, and every per-cycle window is computed the same
+way, so a period that is no whole number of microseconds (fp = 150 Hz) still
+gives both worst figures.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +148,8 @@ Switch size
 
 The flip switches are 1000 um wide. A sweep of 500, 1000 and 2000 um at 20 kohm,
 with the boot capacitor scaled with the switch (12.5, 25 and 50 pF), gave the
-figures below on the schematic (``make bridge-study``, run of 2026-12-21).
+figures below on the schematic (``make bridge-study``, run of 2026-12-21 at the
+bench's step).
 
 .. list-table::
    :header-rows: 1
@@ -156,19 +161,19 @@ figures below on the schematic (``make bridge-study``, run of 2026-12-21).
      - VRECT (V)
    * - 500 um
      - tt 27 C
-     - 2.67 / 2.60
-     - 45.9
+     - 2.66 / 2.59
+     - 46.0
      - 4.83
    * - 1000 um
      - tt 27 C
      - 2.89 / 2.81
      - 41.9
-     - 4.87
+     - 4.88
    * - 2000 um
      - tt 27 C
      - 3.04 / 2.95
      - 39.3
-     - 4.90
+     - 4.91
    * - 500 um
      - ss 125 C
      - 2.88 / 2.80
@@ -176,12 +181,12 @@ figures below on the schematic (``make bridge-study``, run of 2026-12-21).
      - 4.87
    * - 1000 um
      - ss 125 C
-     - 3.17 / 3.07
+     - 3.16 / 3.07
      - 37.1
      - 4.93
    * - 2000 um
      - ss 125 C
-     - 3.35 / 3.25
+     - 3.35 / 3.24
      - 33.9
      - 4.97
 
@@ -192,7 +197,7 @@ loss is the steering junction, which drops about 0.7 V twice in each flip, so a
 wider channel gains little, and 1000 um stays.
 
 The flipped voltage agrees with the damped LC estimate. At tt 27 C the flip that
-raises VP starts from |VP - VN| = 4.86 V. The steering junction drops
+raises VP starts from \|VP - VN\| = 4.86 V. The steering junction drops
 0.69 V plus 2.2 ohm of dynamic resistance (from a DC sweep of one switch's drain
 junction with its gate on its source: 0.61, 0.71, 0.77 and 0.80 V at 1, 10, 30
 and 50 mA), the switch at a gate-source voltage of 4.0 V adds about 2.2 ohm and
@@ -204,7 +209,8 @@ Results
 -------
 
 The table gives the figures of ``operate`` on the schematic at 600 uA, from the run
-of ``signoff run signoff/bridge_schematic.toml`` on 2026-12-21. The figures at
+of ``signoff run signoff/bridge_schematic.toml`` on 2026-12-21, with the junction
+areas on every device and the bench's step of gear at 1 us. The figures at
 20 kohm come from a start at 4.6 V after two cycles, and VRECT is still rising
 there, because the clamp that holds it near 5 V is not built yet. The sense supply
 is the largest over the loads of the row; at 200 kohm, without the clamp, VRECT
@@ -223,189 +229,336 @@ reaches 7.0 to 7.1 V in the run.
    * - tt -40 C
      - 40.8
      - 0.080
-     - 2.71 / 2.64
-     - 1.54
+     - 2.70 / 2.63
+     - 1.51
      - 4.83
-     - 6.61
+     - 6.45
    * - tt 27 C
      - 49.7
      - 0.068
      - 2.89 / 2.81
      - 1.68
      - 4.87
-     - 7.00
+     - 5.22
    * - tt 125 C
      - 65.1
      - 0.069
-     - 3.17 / 3.08
-     - 1.92
+     - 3.17 / 3.07
+     - 1.95
      - 4.93
-     - 4.17
+     - 5.20
    * - ss -40 C
      - 42.1
-     - 0.078
-     - 2.70 / 2.63
-     - 1.55
+     - 0.075
+     - 2.69 / 2.62
+     - 1.51
      - 4.83
-     - 5.89
+     - 5.83
    * - ss 27 C
      - 51.5
-     - 0.068
+     - 0.064
      - 2.89 / 2.81
-     - 1.69
-     - 4.87
-     - 4.84
+     - 1.71
+     - 4.88
+     - 4.65
    * - ss 125 C
      - 67.8
-     - 0.062
+     - 0.060
      - 3.17 / 3.08
-     - 1.96
+     - 1.97
      - 4.94
-     - 8.12
+     - 4.44
    * - ff -40 C
      - 39.6
-     - 0.087
-     - 2.72 / 2.64
-     - 1.54
+     - 0.086
+     - 2.71 / 2.64
+     - 1.50
      - 4.83
-     - 7.30
+     - 7.20
    * - ff 27 C
      - 47.9
-     - 0.083
-     - 2.90 / 2.82
-     - 1.67
+     - 0.073
+     - 2.89 / 2.81
+     - 1.68
      - 4.87
-     - 5.85
+     - 7.61
    * - ff 125 C
      - 62.5
-     - 0.093
-     - 3.17 / 3.08
-     - 1.90
+     - 0.084
+     - 3.17 / 3.07
+     - 1.93
      - 4.93
-     - 5.63
+     - 6.07
 
 Each of the two cycles gave the same asymmetry, so the worst over the cycles after
 the first equals the last. The 40 mismatch samples at tt 27 C gave asymmetries
-from 0.05% to 3.47%. The same rows at the four ``bridge_ci`` corners with 10
-samples gave the same figures at those corners. Every row of the table meets its
-limit on the schematic: the drop at most 360 mV, the reverse charge under 1%, the
-asymmetry at most 10% and the sense supply at most 10 uA. ``vrect_peak`` fails
-(6.97 to 7.12 V at 200 kohm) until the clamp is built, and ``oxide_stress`` waits
-for its post script.
+from 0.18% to 3.00%. ``bridge_ci`` gave the same figures at its four corners.
+Every row of the table meets its limit on the schematic: the drop at most 360 mV,
+the reverse charge under 1%, the asymmetry at most 10% and the sense supply at
+most 10 uA. ``vrect_peak`` fails (6.97 to 7.13 V at 200 kohm) until the clamp is
+built, and ``oxide_stress`` waits for its post script.
 
 The gate of the conducting switch stays high through each flip. The bridge study
 read the saved waveforms of the last cycle at 20 kohm: while the inductor carried
-more than 1 mA, the lowest gate-source voltage was 4.03 V (switch A) and 4.10 V
-(switch B) at tt 27 C, and 4.02 V and 4.12 V at ss -40 C, with peaks of 39 to
+more than 1 mA, the lowest gate-source voltage was 4.02 V (switch A) and 4.11 V
+(switch B) at tt 27 C, and 4.00 V and 4.07 V at ss -40 C, with peaks of 39 to
 41 mA. V(LX) - V(VP) stayed below 4.94 V and V(LY) - V(VN) below 4.85 V.
 
 Time step
 ---------
 
-The default step (5 us between flips and 1 us marks for 60 us from each clock
-edge) was compared with 1 us everywhere and with 0.1 us everywhere, at 20 kohm
-(bridge study, run of 2026-12-21).
+``operate`` integrates with the gear method at a maximum step of 1 us, with the
+truncation-error factor trtol at 1 instead of 7. Every figure that it prints was
+compared with a run at 0.1 us, a tenth of that step, with the same settings
+otherwise, at the rows' points (600 uA at 10, 20 and 200 kohm) and at 500 uA and
+200 kohm, where finding L2 of the design review saw a latch rest at its saddle,
+at the four ``bridge_ci`` corners. The tolerances are absolute and sized to the
+rows.
 
 .. list-table::
    :header-rows: 1
 
-   * - corner and step
-     - VRECT (V)
-     - drop (mV)
-     - reverse charge (%)
-     - Vf1 / Vf2 (V)
-     - seconds
-   * - tt 27 C, default
-     - 4.874
-     - 49.67
-     - 0.0680
-     - 2.893 / 2.811
-     - 28.5
-   * - tt 27 C, 1 us
-     - 4.875
-     - 49.67
-     - 0.0796
-     - 2.894 / 2.812
-     - 49.0
-   * - tt 27 C, 0.1 us
-     - 4.876
-     - 49.67
-     - 0.0688
-     - 2.897 / 2.813
-     - 177.9
-   * - ss -40 C, default
-     - 4.832
-     - 42.08
-     - 0.0749
-     - 2.694 / 2.619
-     - 36.9
-   * - ss -40 C, 1 us
-     - 4.833
-     - 42.08
-     - 0.0741
-     - 2.695 / 2.622
-     - 51.5
-   * - ss -40 C, 0.1 us
-     - 4.833
-     - 42.08
-     - 0.0745
-     - 2.695 / 2.624
-     - 195.7
+   * - figure
+     - tolerance
+   * - per-cycle supply (``sense_supply_cycle_N``)
+     - 1 uA
+   * - ``mdde_drop_mv``
+     - 1 mV
+   * - ``vf1_v``, ``vf2_v``
+     - 20 mV
+   * - ``vrect_v``
+     - 10 mV
+   * - ``reverse_charge_pct``
+     - 0.02 percentage points
 
-VRECT and the drop agree within 0.02%, and Vf within 5 mV. The reverse charge of
-the default agrees with the 0.1 us run within 1.2% at both corners, but the 1 us
-run read 17% more at tt 27 C, which misses the 2% that the comparison asks.
-Nearly all of that charge lies outside the flip windows, where it comes from the
-elements' latch edges, and at 0.07% of the forward charge it scatters by that much
-between step settings. The part inside the flip windows agrees within 1%. The
-stress figure, which R3 asks to confirm at a tenth of the fine step, comes with
-its post script.
+Every figure lies within its tolerance at all 16 points. The table gives the
+bench's figure minus the fine run's (``make bridge-study``, run of 2026-12-21,
+with the kit's process corners and nominal resistors and capacitors). The
+largest difference is 0.83 uA of per-cycle supply at 600 uA, 200 kohm and
+ss 125 C, where VRECT reaches 6.5 V without the clamp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - supply, cycle 0 / 1 (uA)
+     - drop (mV)
+     - Vf1 / Vf2 (mV)
+     - VRECT (mV)
+     - reverse charge (points)
+   * - 600 uA, 10 kohm, tt 27 C
+     - -0.00 / -0.00
+     - +0.011
+     - -2.9 / -2.5
+     - -0.5
+     - +0.0000
+   * - 600 uA, 20 kohm, tt 27 C
+     - +0.01 / +0.04
+     - +0.004
+     - -4.6 / -3.4
+     - -1.1
+     - +0.0000
+   * - 600 uA, 200 kohm, tt 27 C
+     - +0.06 / -0.01
+     - +0.003
+     - -6.7 / -5.0
+     - -1.5
+     - -0.0000
+   * - 500 uA, 200 kohm, tt 27 C
+     - +0.05 / -0.01
+     - +0.003
+     - -5.7 / -5.3
+     - -1.4
+     - +0.0000
+   * - 600 uA, 10 kohm, ss -40 C
+     - -0.00 / -0.00
+     - +0.009
+     - -1.7 / -2.5
+     - -0.5
+     - +0.0000
+   * - 600 uA, 20 kohm, ss -40 C
+     - +0.01 / +0.06
+     - +0.002
+     - -3.0 / -2.3
+     - -0.7
+     - +0.0000
+   * - 600 uA, 200 kohm, ss -40 C
+     - -0.01 / +0.00
+     - +0.001
+     - -4.0 / -3.7
+     - -0.7
+     - +0.0000
+   * - 500 uA, 200 kohm, ss -40 C
+     - +0.02 / +0.10
+     - +0.002
+     - -4.7 / -3.5
+     - -1.2
+     - +0.0000
+   * - 600 uA, 10 kohm, ss 125 C
+     - -0.00 / -0.00
+     - +0.014
+     - -3.0 / -3.0
+     - -0.6
+     - +0.0000
+   * - 600 uA, 20 kohm, ss 125 C
+     - +0.07 / +0.02
+     - +0.008
+     - -4.9 / -3.9
+     - -1.2
+     - +0.0000
+   * - 600 uA, 200 kohm, ss 125 C
+     - +0.06 / +0.83
+     - +0.005
+     - -6.8 / -5.8
+     - -2.6
+     - -0.0004
+   * - 500 uA, 200 kohm, ss 125 C
+     - +0.10 / -0.01
+     - +0.006
+     - -7.0 / -5.0
+     - -1.8
+     - -0.0000
+   * - 600 uA, 10 kohm, ff 125 C
+     - -0.00 / -0.00
+     - +0.012
+     - -3.0 / -3.0
+     - -0.6
+     - +0.0000
+   * - 600 uA, 20 kohm, ff 125 C
+     - +0.04 / +0.03
+     - +0.007
+     - -5.7 / -4.7
+     - -1.3
+     - +0.0000
+   * - 600 uA, 200 kohm, ff 125 C
+     - +0.03 / +0.05
+     - +0.006
+     - -8.1 / -5.4
+     - -1.9
+     - -0.0001
+   * - 500 uA, 200 kohm, ff 125 C
+     - +0.01 / +0.46
+     - +0.011
+     - -8.2 / -5.6
+     - -3.3
+     - +0.0002
+
+The step was chosen by the same comparison. The former step (5 us between
+flips, 1 us marks for 60 us from each clock edge, trapezoidal rule, trtol 7)
+missed at 4 of the 16 points, by up to 9.3 uA of per-cycle supply and 23 mV of
+VRECT at 600 uA, 200 kohm and ss 125 C, against a trapezoidal run at 0.1 us.
+Two mechanisms were found in the waves.
+
+* At 500 uA, 200 kohm and tt 27 C (the case of L2, on the cells of 95e1334,
+  before their junction areas), the reset of the P-type element on VP was
+  released inside one 2.5 us step as VP passed VRECT by 10 mV, and the next step
+  of 4.5 us put its set-reset latch on its saddle, with ON and OFF both at 0.40
+  of VRECT_A. The 5 us steps that followed held it there for 350 us at 92 uA,
+  until the set comparator tripped.
+* With the trapezoidal rule at 1 us and trtol 1, the reset edge of the P-type
+  element on VN, resolved in steps of 2 ns, still set its latch with no set
+  input at 600 uA, 200 kohm and tt 27 C. Its main then turned on at 10 mV of
+  forward voltage, and its release comparator sat inside the Schmitt trigger's
+  band for 300 us at 22 uA, so the cycle read 6.76 uA against 5.23 uA at
+  0.1 us. The same settings missed at ff 125 C by 1.5 uA.
+
+Both come from the trapezoidal rule, which carries the derivative of the step
+before across an edge, on a latch that by a hand estimate (a few fF over some
+tens of uA/V) regenerates in about 0.1 ns. Neither state exists in the circuit.
+The gear method carries no derivative from the step before. With the
+trapezoidal rule, 1 us alone (trtol 7) stayed within the tolerances with a
+largest difference of 0.92 uA, and 1 us with trtol 1 missed twice, so trtol
+alone, which spends the fine step where the elements switch, was not enough. The gear method with trtol at 7
+missed at 2 points, by up to 4.7 uA of per-cycle supply at 500 uA, 200 kohm and
+ss 125 C, so trtol 1 stays, at about 40% more run time. The fine gear and
+trapezoidal runs agree within 0.07 uA of supply and 0.2 mV of Vf at every
+point, so the fine reference does not depend on the method.
+
+Oxide stress
+------------
+
+``scripts/stress_scan.tcl`` reads the netlist that a run simulated, with every
+file that it includes, flattens it, and reads every MOSFET's gate, drain and
+source from the waves that the run wrote, inner nets included. It fails on a
+terminal with no vector, a garbled raw file or an unexpected device count, and
+a test compares it with a hand-placed ``meas`` on one device. The bridge study
+keeps the waves of ``operate`` at 600 uA and scans them over the whole run
+(``make bridge-study``, run of 2026-12-21). All 245 devices of the schematic are
+read.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, load
+     - VRECT peak (V)
+     - largest \|Vgs\| (V), device
+     - largest \|Vgd\| (V), device
+   * - tt 27 C, 20 kohm
+     - 5.06
+     - 5.68, ``xbridge.xpp.xi3.xn1``
+     - 5.88, ``xbridge.xpn.xg1.xpa``
+   * - tt 27 C, 200 kohm
+     - 7.04
+     - 7.15, ``xbridge.xpp.xi3.xn1``
+     - 7.75, ``xbridge.xpn.xg1.xpa``
+   * - ss -40 C, 20 kohm
+     - 5.01
+     - 5.76, ``xbridge.xpp.xi3.xn1``
+     - 5.88, ``xbridge.xnp.xdc``
+   * - ss -40 C, 200 kohm
+     - 6.97
+     - 7.29, ``xbridge.xpp.xi3.xn1``
+     - 7.66, ``xbridge.xpn.xg1.xpa``
+
+Outside the flip drivers, whose boot nodes swing to about twice VRECT by
+design, every inner node of the four runs stays between -1.25 V and 0.94 V above
+VRECT. The highest are the release comparators' outputs D2 of the P-type elements, whose
+pull-up comes from the element's terminal, which rises above VRECT during each
+flip, and the lowest is the series node of a clock NOR gate, pushed down by the
+clock's falling edge. The series node of the elements' NAND gates, which reached
+126 V before the schematic carried junction areas, and 30 V with the junctions
+but the trapezoidal rule, stays between -0.65 V and 0.85 V above VRECT. At
+200 kohm, where VRECT rises to 7 V without the clamp, the stress follows VRECT.
+At 20 kohm the largest \|Vgd\|, 5.88 V, exceeds the 5.5 V of the stress row with
+VRECT at 5.06 V. Both the clamp and the stress row come with bridge step 3.
 
 Low supply
 ----------
 
 Finding T2 asks the drivers to flip from 1.3 V of VRECT_A at ss -40 C. The bridge
-study ran ``operate`` there at 10 kohm from a VRECT of 1.3 V for three cycles,
-with the clock and without it.
+study runs ``operate`` there at 10 kohm from a VRECT of 1.3 V for three cycles,
+with the clock and without it. These runs take the trapezoidal rule with trtol 7,
+because with trtol 1 the run with the clock stopped with 'timestep too small' at
+0.81 ms on the deep n-well diode of switch B, with gmin at 1e-12 and at 1e-10,
+and with the gear method the run without the clock stopped the same way at
+6.0 ms.
 
-.. list-table::
-   :header-rows: 1
+With the clock (run of 2026-12-21), \|VP - VN\| at the clock edges was 1.51 and
+1.24 V and at the end of the pulses 1.45 and 1.12 V, so neither flip happened.
+The inductor current peaked at 0.62 mA in one flip and 0.15 mA in the other, and
+VRECT averaged 1.08 V over the last cycle and ended at 1.29 V. The same run at
+the former step of 5 us (by hand, 2026-12-21) gave the same edges and flipped
+voltages within 5 mV, so the change from the run before (edges near 0.6 V, the
+switches on with 0.9 to 1.5 V of gate drive) comes from the junction areas that
+the schematic now carries, not from the step.
 
-   * - run
-     - \|VP - VN\| at the edges (V)
-     - Vf1 / Vf2 (V)
-     - mean VRECT, last cycle (V)
-     - VRECT at the end (V)
-   * - with the clock
-     - 0.63 / 0.58
-     - 0.61 / 0.57
-     - 1.245
-     - 1.322
-   * - without the clock
-     - 1.56 / 1.38
-     - 1.53 / 1.33
-     - 1.274
-     - 1.164
+The run without the clock did not finish. With the trapezoidal rule it crawled
+on steps too short to show progress from 2.62 ms at 1 us and from 7.54 ms at
+5 us, and it was stopped after 34 and 11 minutes. With the gear method it
+stopped with 'timestep too small' at 6.0 ms. It printed no figures.
 
-The drivers turn their switches on: in the run with the clock the gate-source
-voltage of the conducting switch reached 0.9 to 1.5 V. The flips gain nothing,
-for two reasons. The steering junction drops about 0.7 V at ss -40 C twice in a
-flip, which is as much as a flip from 1.4 V can spare, and between flips the
-gate of the off switch rests 0.7 to 1.1 V above its source. At a boot voltage of
-about 1.2 V the driver's PMOS devices sit below their threshold of 1.33 V, so the
-charge flag falls, the boot capacitor empties into VRECT_A while its terminal sits
-high, and the gate follows the boot node because its hold is off. That switch then
-conducts weakly through the inductor loop and pulls \|VP - VN\| at the clock
-edges down to about 0.6 V. T2 is therefore not met by
-the bridge, and the design review lists the case as B1.
+T2 is therefore not met by the bridge, and the design review lists the case as
+B1. The flip network study of synchronous steering is to cover this supply.
 
 Run time
 --------
 
-Every run of ``operate`` on the schematic takes about 32 s of one core: two whole
-cycles after a settle of 5 us, about 28 to 37 s in the bridge study and 32 s in
-the check on two cores. The table counts the runs of each configuration that runs
-the bridge, from the runs of 2026-12-21.
+A run of ``operate`` on the schematic at tt 27 C and 20 kohm took 141 s of one
+core with nothing else on it (``signoff sim``, 2026-12-21). The same run at the
+former step took 69 s, and before the schematic carried junction areas it took
+32 s. The junctions roughly double the time and the step doubles it again. The
+table counts the runs of each configuration that runs the bridge, from the runs
+of 2026-12-21, with the seconds per run read from each run's folder.
 
 .. list-table::
    :header-rows: 1
@@ -421,16 +574,16 @@ the bridge, from the runs of 2026-12-21.
      - ``make check``, CI
      - ``operate``
      - 22: 4 corners at 10, 20 and 200 kohm, and 10 samples
-     - 32
-     - 12
-     - 353 s on two cores
+     - 142
+     - 52
+     - 1573 s on two cores
    * - ``bridge_schematic``
      - ``make signoff-full``
      - ``operate``
      - 67: 9 corners at 10, 20 and 200 kohm, and 40 samples
-     - 33
-     - 37
-     - 370 s on six cores
+     - 179
+     - 200
+     - 2057 s on six cores, beside a CI run on the other two
    * - ``bridge``
      - ``make signoff-full``
      - none until the bridge is laid out
@@ -439,12 +592,13 @@ the bridge, from the runs of 2026-12-21.
      - 0
      - under 1 s
 
-The seconds per run are the configuration's time times its cores over its runs.
-
 ``.ci/run`` on a clean clone with an empty HOME, held to two cores, ran
-``make check`` in 399 s, of which ``bridge_ci`` took 353 s. The plan gives
-``bridge_ci`` 35 minutes on two cores. The extracted bridge will be slower than the
-schematic by an amount that only its first run shows.
+``make check`` in 1662 s (run of 2026-12-21 at 85ccc39), of which ``bridge_ci``
+took 1573 s. The plan gives
+``bridge_ci`` 35 minutes on two cores, and bridge steps 2 to 4 add their benches
+to it. The extracted bridge will be slower than the schematic by an amount that
+only its first run shows. If ``bridge_ci`` passes 35 minutes, the next lever is
+the run time of the elements' sense circuits, not the step.
 
 Open points
 -----------
@@ -454,15 +608,17 @@ Open points
 * The VRECT clamp is not built. At 200 kohm VRECT rises to about 7 V over the two
   cycles of ``operate``, so ``vrect_peak`` fails on the schematic, and the sense
   supply at 200 kohm is read at that voltage.
-* ``oxide_stress_v`` is not printed yet. A scan of the saved waveforms of the four
-  ``bridge_ci`` corners at 20 kohm, with VRECT up to 5.06 V, gave no driver or
-  switch device more than 5.2 V between gate and source or drain. The same scan
-  found the series node of the elements' NAND gates, held only by two devices
-  that are off, at up to 126 V in the transient at tt 27 C. That node is a
-  simulation artefact of a node with no conducting path, and the stress post
-  script of bridge step 3 will read it.
-* At 1.3 V of VRECT_A at ss -40 C the off switch is not held and the flips gain
-  nothing (Low supply, and B1 in ``doc/design_review.rst``).
+* ``oxide_stress_v`` is not printed by ``operate`` yet. The stress scan of the
+  bridge study reads every device (Oxide stress), and at 20 kohm its largest
+  \|Vgd\| is 5.88 V, above the 5.5 V of the stress row, with VRECT at 5.06 V
+  and no clamp. The post script and the row come with bridge step 3.
+* At 1.3 V of VRECT_A at ss -40 C the flips gain nothing (Low supply, and B1
+  in ``doc/design_review.rst``), and the run without the clock does not finish
+  with any step or method tried.
+* With trtol 1 or the gear method, the low-supply runs stop with 'timestep too
+  small' on the deep n-well diode of switch B, which hangs on 1 ohm. The cold
+  start, clock stop and start-up benches of bridge steps 2 and 3 run near that
+  state, so their step must be chosen by the same comparison.
 * The operating point leaves the state of each driver's gate open, so the bench
   resets both drivers with a falling clock edge before it joins the inductor. A
   run that started from 5.0 V at 200 kohm stopped with 'timestep too small'

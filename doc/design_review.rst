@@ -6,8 +6,9 @@ designed, and again after each change. The first review led to the changes
 listed as R1 to R10. The second read the plan with its VRECT limiter and found S1
 to S5, after which the limiter became a shunt clamp and the MDDE sensing rule
 changed. The review of the shunt clamp read the clamp and the new sensing rules
-and found F1 to F5, and the third review read the plan after the MDDE design
-study and found T1 to T5. The reviews worked cases by hand and with short probes on the kit's models. The MDDE
+and found F1 to F5, the third review read the plan after the MDDE design
+study and found T1 to T5, and the fourth read the change to synchronous steering
+(V1 to V5). The reviews worked cases by hand and with short probes on the kit's models. The MDDE
 design study simulates the elements with a stand-in flip network, and the bridge
 schematic (``cells/mdde_bridge.spice``) with its ``operate`` bench now runs the
 flip network of the plan. Neither has a layout yet, so no row below has been run
@@ -478,7 +479,11 @@ plan.
        threshold. Until then the start-up row of T2 is expected to fail at
        10 kohm when it comes with bridge step 3.
      - The low-supply runs of the bridge study at ss -40 C and 10 kohm from
-       1.3 V, with the clock and without it.
+       1.3 V, with the clock and without it. Run again on 2026-12-21 with
+       junction areas on every device, the switches carry at most 0.62 mA,
+       \|VP - VN\| reads 1.51 and 1.24 V at the edges, and neither flip
+       happens. The run without the clock no longer finishes
+       (``doc/bridge.rst``, Low supply).
    * - B2
      - The transducer floats, and only about 10 pF from each terminal holds its
        common mode. Charge that a driver exchanges with a terminal during a flip
@@ -496,6 +501,115 @@ plan.
      - ``operate`` at the four ``bridge_ci`` corners and at the nine of
        ``bridge_schematic``, where the two flips at 20 kohm stayed within 2% of
        VRECT of each other and flipped 2.6 to 3.2 V.
+
+Fourth turn: the flip network and the bench step
+------------------------------------------------
+
+B1 above led the plan to synchronous steering, which one reviewer read by hand
+calculation (V1 to V5). L2 and L3 came from probes of ``operate`` away from the
+rows' points, run with ``signoff sim`` and ``--at`` on the bridge schematic at
+95e1334.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - L2
+     - At tt 27 C, 500 uA and 200 kohm, ``operate`` at its step of then (5 us
+       between flips, 1 us marks for 60 us from each clock edge) printed a
+       per-cycle supply of 3.34 and 12.04 uA, against 3.38 and 5.49 uA at 1 us
+       and 3.34 and 5.46 uA at 0.1 us. Read node by node, the set-reset latch
+       of the P-type element on VP held ON and OFF both at 2.25 V (0.40 of
+       VRECT_A) from 5.61 to 5.97 ms of the run, drawing 92 uA. Its reset was
+       released inside one 2.5 us step as VP passed VRECT by 10 mV, the next
+       step of 4.5 us put the latch on its saddle, the one after took it back,
+       and the next put it there again, where 5 us steps held it until the set
+       comparator tripped. The same run also read VRECT 25 mV and Vf1 28 mV
+       below the 0.1 us run. Nothing in the circuit holds that state. It is the
+       trapezoidal rule over a step thousands of times longer than the latch's
+       regeneration time.
+     - major
+     - ``operate`` integrates with the gear method at a maximum step of 1 us
+       and trtol at 1. The trapezoidal rule at 1 us and trtol 1, which spends
+       the fine step where the elements switch, still set a latch from its
+       reset edge in steps of 2 ns and missed by 1.5 uA at two points, and at
+       1 us alone its largest difference was 0.92 uA. The gear method carries
+       no derivative across an edge, and with trtol at 7 it missed by up to
+       4.7 uA. The circuit is not changed, because no circuit state holds a
+       latch at its saddle.
+     - The step comparison of ``make bridge-study`` (``doc/bridge.rst``, Time
+       step), run on 2026-12-21: at the rows' points and at this case, at the
+       four ``bridge_ci`` corners, every figure agrees with a run at 0.1 us
+       within the tolerances of V5, the per-cycle supply within 0.83 uA. At
+       this case the bench reads 3.28 and 5.34 uA against 3.23 and 5.35 uA.
+   * - L3
+     - At fp = 150 Hz ``operate`` printed ``flip_asym_worst_pct`` and
+       ``sense_supply_worst_ua`` as "no whole measured cycle after the first",
+       although both cycles were read. A ``$&`` substitution prints six
+       significant digits, so ``tran`` stopped 33 ns before the stop that the
+       completeness test compared with.
+     - minor
+     - The completeness test compares the end of the run with the stop that
+       ``tran`` receives, and each cycle's end is computed as the stop is, in
+       ``operate`` and in the study's bench.
+     - ``operate-4.4`` and ``operate-4.5`` (a made-up run at 150 Hz, whole and
+       1 us short), ``study-5.5`` and ``study-5.6``, and ``operate`` at 150 and
+       250 Hz at tt 27 C and 20 kohm, which printed both worst figures
+       (2.68% and 2.76 uA at 150 Hz, 0.93% and 2.08 uA at 250 Hz, with
+       ``signoff sim`` on 2026-12-21).
+   * - V1
+     - A partner switch that releases 1.5 us after the inductor current has
+       passed zero traps about 6 mA in the inductor, and LX rises about 5 V per
+       trapped mA. A partner that never releases opens at the end of its pulse
+       with about 0.9 of the peak current flowing.
+     - critical
+     - The partner trips ahead of zero current by its worst delay plus its
+       offset at Vf / (0.8 L), at every corner.
+     - ``flip_once`` with L and Cp at 0.8 and 1.2 times nominal and with the
+       release delayed, and the patched copy without the partner's release.
+       Neither exists yet.
+   * - V2
+     - At the clock edge the inductor current is zero, so a trip placed ahead
+       of zero already holds, and the partner releases at once.
+     - major
+     - The release is armed only after the partner's drain-source voltage has
+       passed a set level once in the pulse.
+     - The flip network study's table of release time against the zero of the
+       inductor current, which does not exist yet.
+   * - V3
+     - The partner acts on the charge left on its boot capacitor half a period
+       earlier, about 0.69 of VRECT_A, and its sense needs the bias, which does
+       not run at 1.3 V.
+     - major
+     - The boot capacitor holds two pulses per recharge, and synchronous
+       steering runs only while a supply-valid flag says that the release sense
+       runs. ``flip_once`` runs the sequence that a boot capacitor sees, with NB
+       from an ``mdde_bias`` cell.
+     - ``flip_once`` at nine corners, which does not exist yet.
+   * - V4
+     - The hold rule of the off switch had no row, and its bench stepped
+       VRECT_A only from 1.3 V, so B1's 0.7 to 1.1 V would have passed.
+     - major
+     - A project row holds ``flip_once.off_gate_v`` at 0.3 V or less at nine
+       corners, with VRECT_A stepped from 0 to 5.1 V.
+     - The row in ``signoff/flip.toml``, which is not written yet.
+   * - V5
+     - The step rule gave only the supply a tolerance. At 1 us the reverse
+       charge read 16% above the 0.1 us run, and 0.1 us everywhere costs about
+       65 core-minutes for ``bridge_ci`` on the schematic alone.
+     - major
+     - Every printed figure has a tolerance in its own unit: the per-cycle
+       supply within 1 uA, the drop within 1 mV, Vf1 and Vf2 within 20 mV,
+       VRECT within 10 mV and the reverse charge within 0.02 percentage points.
+       The runs at a tenth of the step are study runs, not CI.
+     - The step comparison of ``make bridge-study``, run on 2026-12-21: all
+       7 figures at 16 points within their tolerances. The former step missed
+       at 4 of the 16 points, by up to 9.3 uA and 23 mV of VRECT.
 
 Retired rows
 ------------

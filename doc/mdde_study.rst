@@ -269,8 +269,10 @@ those.
      - the element's latch and the study's first latch, each with its loop
        opened at one node, swept past both rails at the corner supply
 
-The bridge runs use a maximum step of 5 us between flips, the step that the
-sign-off benches will use. Step marks (the corners of a PWL source that drives
+The bridge runs use a maximum step of 5 us between flips, the step of the
+sign-off benches when the study ran. The bridge's sign-off bench ``operate`` has
+since moved to the gear method at 1 us (``doc/bridge.rst``, Time step), and the
+study's runs were not repeated at that step. Step marks (the corners of a PWL source that drives
 nothing) hold the step to 1 us or less for 60 us from each clock edge, so the
 flip and the ring of LX and LY are resolved. The runs named ``_1u`` use 1 us
 everywhere, and the runs named ``_gear`` use the gear method instead of the

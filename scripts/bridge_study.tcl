@@ -31,11 +31,16 @@ namespace eval bridge {
         step_fine {max_step=0.1u}
         step_trap {gear=0}
         step_trap_fine {gear=0 max_step=0.1u}
+        step_trap_1u {gear=0 trtol=7}
+        step_gear_7 {trtol=7}
         step_former {gear=0 trtol=7 max_step=5u}
     }
 
     # each compared group and the fine group that it is held to
-    variable step_pairs {step step_fine step_trap step_trap_fine step_former step_trap_fine}
+    variable step_pairs {
+        step step_fine step_gear_7 step_fine step_trap step_trap_fine step_trap_1u step_trap_fine
+        step_former step_trap_fine
+    }
 
     # largest difference from the fine run of each figure, in its own unit
     variable step_tolerances {

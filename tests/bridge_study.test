@@ -110,14 +110,14 @@ tcltest::test bridge-2.4 {every step point runs each group of the step compariso
         }
     }
     set found
-} -result {step_500u_200k_ss_125 {ip=500u rl=200k} step_fine_500u_200k_ss_125 {ip=500u rl=200k max_step=0.1u} step_trap_500u_200k_ss_125 {ip=500u rl=200k gear=0} step_trap_fine_500u_200k_ss_125 {ip=500u rl=200k gear=0 max_step=0.1u} step_former_500u_200k_ss_125 {ip=500u rl=200k gear=0 trtol=7 max_step=5u}}
+} -result {step_500u_200k_ss_125 {ip=500u rl=200k} step_fine_500u_200k_ss_125 {ip=500u rl=200k max_step=0.1u} step_trap_500u_200k_ss_125 {ip=500u rl=200k gear=0} step_trap_fine_500u_200k_ss_125 {ip=500u rl=200k gear=0 max_step=0.1u} step_trap_1u_500u_200k_ss_125 {ip=500u rl=200k gear=0 trtol=7} step_gear_7_500u_200k_ss_125 {ip=500u rl=200k trtol=7} step_former_500u_200k_ss_125 {ip=500u rl=200k gear=0 trtol=7 max_step=5u}}
 
 tcltest::test bridge-2.5 {every compared group is held to a fine group at a tenth of the bench's step} -body {
     set groups [dict create {*}$bridge::step_groups]
     lmap {group fine} $bridge::step_pairs {
         list [dict exists $groups $group] [dict get $groups $fine]
     }
-} -result {{1 max_step=0.1u} {1 {gear=0 max_step=0.1u}} {1 {gear=0 max_step=0.1u}}}
+} -result {{1 max_step=0.1u} {1 max_step=0.1u} {1 {gear=0 max_step=0.1u}} {1 {gear=0 max_step=0.1u}} {1 {gear=0 max_step=0.1u}}}
 
 tcltest::test bridge-3.1 {Magic gives the junctions of the bridge's own 1000 um switch} -body {
     puts "bridge_study.test: working out the junctions in Magic"

@@ -76,12 +76,14 @@ for the high-density cells. `lib/rules.tcl` holds both with their sources.
 | `make pictures` | renders the layout pictures of the user guide from the GDS |
 | `make characterise` | the matched pair's mismatch at 40 fixed seeds, outside CI |
 | `make study` | the MDDE design study of `doc/mdde_study.rst`, outside CI, with one folder per run under `build/study/` |
-| `make bridge-study` | the switch sizing, low-supply, step and waveform runs of `doc/bridge.rst`, outside CI, with one folder per run under `build/bridge_study/` |
+| `make bridge-study` | the switch sizing, low-supply, step comparison, oxide stress and waveform runs of `doc/bridge.rst`, outside CI, with one folder per run under `build/bridge_study/` |
 | `tclsh scripts/transducer.tcl vp\|pin\|pout ...` | the open-circuit amplitude Ip / (2 pi fp Cp), the rectifier paper's maximum input power 2 Cp fp Vp^2 and its output-power equation 12, printed as `name = value` |
+| `tclsh scripts/stress_scan.tcl -deck DECK -raw RAW` | the largest gate-source and gate-drain voltage of every MOSFET of the netlist that a run simulated, read from the waves it wrote (`write waves.raw`), printed as `oxide_stress_v`, its device and its time, with the worst devices below |
 
 The suite covers the rule limits of every procedure, a size sweep under Magic's
-full DRC, the strap and ring checks on cases drawn for them, and the extraction of
-the ring test instances.
+full DRC, the strap and ring checks on cases drawn for them, the extraction of
+the ring test instances, the junction areas of every schematic device against the
+proc or rule that draws it, and the stress scan on small netlists and waves.
 
 ## Folders
 
@@ -100,11 +102,13 @@ the ring test instances.
 ## Run time
 
 `.ci/run` on a clean clone placed beside `../shared`, held to two cores with
-`taskset -c 0,1` and an empty `HOME`, ran `make check` in 399 s (run of
-2026-12-21), of which the bridge on its schematic at four corners (`bridge_ci`)
-took 353 s. `make signoff-full` adds the nine-corner `bridge_schematic` with its
-40 samples and `bridge`, which runs nothing until the bridge is laid out, and the
-whole target took 9 minutes on six cores. `doc/bridge.rst` has the time of each
-bench. `make study` runs 132 simulations outside CI and took 16 minutes with
-seven at a time on eight cores, and `make bridge-study` runs 16 in about
-9 minutes with five at a time (runs of 2026-12-21).
+`taskset -c 0,1` and an empty `HOME`, ran `make check` in 1662 s (run of
+2026-12-21 at 85ccc39), of which the bridge on its schematic at four corners
+(`bridge_ci`) took 1573 s, about 142 s per `operate` run. The nine-corner
+`bridge_schematic` with its 40 samples, which `make signoff-full` adds, took
+2057 s on six cores. `doc/bridge.rst` has the time of each bench and why it
+grew. `make study` runs 132 simulations outside CI and took 16 minutes with
+seven at a time on eight cores (run of 2026-12-21, before the bench step
+changed). `make bridge-study` runs 126 simulations, 32 of them at 0.1 us, and
+its runs of 2026-12-21, in several parts, took about 100 minutes with seven or
+eight at a time.
