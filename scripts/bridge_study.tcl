@@ -91,8 +91,8 @@ proc bridge::runs {} {
     lappend runs [list low_supply_no_clock_ss_m40 $deck ss_m40 \
         {rl=10k vinit=1.3 cycles=3 save=1 vclock=0 gear=0 trtol=7} 1 {}]
 
-    # compare the bench's step with a fine run, the trapezoidal rule with its own
-    # fine run, and the former step with that
+    # compare the bench's step, and the settings that it was chosen over, with
+    # runs at a tenth of the step
     foreach corner $step_corners {
         foreach point $step_points {
             lassign $point current load
