@@ -553,12 +553,12 @@ B1. The flip network study of synchronous steering is to cover this supply.
 Run time
 --------
 
-A run of ``operate`` on the schematic at tt 27 C and 20 kohm took 141 s of one
-core with nothing else on it (``signoff sim``, 2026-12-21). The same run at the
-former step took 69 s, and before the schematic carried junction areas it took
-32 s. The junctions roughly double the time and the step doubles it again. The
-table counts the runs of each configuration that runs the bridge, from the runs
-of 2026-12-21, with the seconds per run read from each run's folder.
+A run of ``operate`` on the schematic at tt 27 C and 20 kohm took 141 s with
+``signoff sim``, side by side with the same run at the former step, which took
+69 s (2026-12-21). Before the schematic carried junction areas it took 32 s. The
+junctions roughly double the time and the step doubles it again. The table
+counts the runs of each configuration that runs the bridge, from the runs of
+2026-12-21, with the seconds per run read from each run's folder.
 
 .. list-table::
    :header-rows: 1
@@ -574,9 +574,9 @@ of 2026-12-21, with the seconds per run read from each run's folder.
      - ``make check``, CI
      - ``operate``
      - 22: 4 corners at 10, 20 and 200 kohm, and 10 samples
-     - 142
-     - 52
-     - 1573 s on two cores
+     - 103
+     - 38
+     - 1149 s on two cores
    * - ``bridge_schematic``
      - ``make signoff-full``
      - ``operate``
@@ -593,8 +593,9 @@ of 2026-12-21, with the seconds per run read from each run's folder.
      - under 1 s
 
 ``.ci/run`` on a clean clone with an empty HOME, held to two cores, ran
-``make check`` in 1662 s (run of 2026-12-21 at 85ccc39), of which ``bridge_ci``
-took 1573 s. The plan gives
+``make check`` in 1237 s (run of 2026-12-21 at fe85d28), of which ``bridge_ci``
+took 1149 s. An earlier run beside the nine-corner ``bridge_schematic`` on the
+other six cores took 1662 s. The plan gives
 ``bridge_ci`` 35 minutes on two cores, and bridge steps 2 to 4 add their benches
 to it. The extracted bridge will be slower than the schematic by an amount that
 only its first run shows. If ``bridge_ci`` passes 35 minutes, the next lever is

@@ -102,11 +102,11 @@ proc or rule that draws it, and the stress scan on small netlists and waves.
 ## Run time
 
 `.ci/run` on a clean clone placed beside `../shared`, held to two cores with
-`taskset -c 0,1` and an empty `HOME`, ran `make check` in 1662 s (run of
-2026-12-21 at 85ccc39), of which the bridge on its schematic at four corners
-(`bridge_ci`) took 1573 s, about 142 s per `operate` run. The nine-corner
+`taskset -c 0,1` and an empty `HOME`, ran `make check` in 1237 s (run of
+2026-12-21 at fe85d28), of which the bridge on its schematic at four corners
+(`bridge_ci`) took 1149 s, about 103 s per `operate` run. The nine-corner
 `bridge_schematic` with its 40 samples, which `make signoff-full` adds, took
-2057 s on six cores. `doc/bridge.rst` has the time of each bench and why it
+2057 s on six cores, beside a CI run on the other two. `doc/bridge.rst` has the time of each bench and why it
 grew. `make study` runs 132 simulations outside CI and took 16 minutes with
 seven at a time on eight cores (run of 2026-12-21, before the bench step
 changed). `make bridge-study` runs 126 simulations, 32 of them at 0.1 us, and
