@@ -31,23 +31,16 @@ proc lieflip::device_junctions {args} {
     }
     set finger [lieflip::to_grid $finger]
 
-    # size the inner and end columns
+    # place the columns as a row draws them, and add up their junctions
     #
-    # The drawing procs widen the column pitch for a wide metal1 column or a gate
-    # shorter than 0.18 um, neither of which a device of this rule has, so an inner
-    # column spans the contact and its licon.11 spacing on both sides.
-    set contact [lieflip::rules::get licon_size]
-    set inner [expr {$contact + 2 * [lieflip::rules::get licon_to_gate]}]
-    set outer [expr {$inner / 2.0 + $contact / 2.0 + [lieflip::rules::get diff_over_licon_end]}]
-
-    # add up the source and drain columns
-    set totals [dict create as 0.0 ps 0.0 ad 0.0 pd 0.0]
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set span [expr {$k == 0 || $k == $fingers ? $outer : $inner}]
-        set side [expr {$k % 2 ? "d" : "s"}]
-        dict set totals a$side [expr {[dict get $totals a$side] + $span * $finger}]
-        dict set totals p$side [expr {[dict get $totals p$side] + 2 * ($span + $finger)}]
-    }
+    # The drawing procs widen the column pitch for a wide metal1 column, which a
+    # device of this rule does not have, so the row's narrow columns stand.
+    set geometry [lieflip::row_geometry $length [expr {$fingers + 1}]]
+    set gates [lmap x [lrange [dict get $geometry x] 0 end-1] {
+        expr {$x + [dict get $geometry source_drain] / 2.0}
+    }]
+    set totals [lieflip::column_junctions $gates $length $finger \
+        [dict get $geometry diff_left] [dict get $geometry diff_right]]
 
     # round them as switch_junction_sizes does
     set sizes [dict create fingers $fingers finger [format %g $finger]]

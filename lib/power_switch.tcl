@@ -187,15 +187,13 @@ proc lieflip::switch_plan {caller options diode} {
     return $plan
 }
 
-# junction areas and perimeters per finger of a planned switch
+# junction areas and perimeters of the source and drain columns of a row of gates
 #
 # Magic gives each device an equal share of every source and drain column that it
 # touches, gate edges included in the perimeter, so the totals are the sums over
-# the even (source) and odd (drain) columns.
-proc lieflip::switch_junction_sizes {plan} {
-    dict with plan {}
-
-    # add up the columns
+# the even (source) and odd (drain) columns. gates holds the left edge of each gate.
+proc lieflip::column_junctions {gates length finger diff_left diff_right} {
+    set fingers [llength $gates]
     set totals [dict create as 0.0 ps 0.0 ad 0.0 pd 0.0]
     for {set k 0} {$k <= $fingers} {incr k} {
         set left [expr {$k == 0 ? $diff_left : [lindex $gates $k-1] + $length}]
@@ -205,6 +203,13 @@ proc lieflip::switch_junction_sizes {plan} {
         dict set totals a$side [expr {[dict get $totals a$side] + $span * $finger}]
         dict set totals p$side [expr {[dict get $totals p$side] + 2 * ($span + $finger)}]
     }
+    return $totals
+}
+
+# junction areas and perimeters per finger of a planned switch
+proc lieflip::switch_junction_sizes {plan} {
+    dict with plan {}
+    set totals [lieflip::column_junctions $gates $length $finger $diff_left $diff_right]
 
     # share them out per finger
     set sizes [dict create fingers $fingers]
