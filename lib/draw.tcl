@@ -194,3 +194,21 @@ proc lieflip::pin {name place} {
     lieflip::label_um $name $layer $x $y $x $y
     port make
 }
+
+# join a metal2 rectangle to a metal1 rectangle with via1 cuts where they overlap
+#
+# The contact area keeps 0.03 um inside both, so that each metal encloses every
+# cut by 0.085 um on all sides.
+proc lieflip::via1_join {upper lower} {
+    lassign $upper layer ux1 uy1 ux2 uy2
+    lassign $lower layer lx1 ly1 lx2 ly2
+    set x1 [expr {max($ux1, $lx1) + 0.03}]
+    set y1 [expr {max($uy1, $ly1) + 0.03}]
+    set x2 [expr {min($ux2, $lx2) - 0.03}]
+    set y2 [expr {min($uy2, $ly2) - 0.03}]
+    if {$x2 - $x1 < 0.26 - 1e-9 || $y2 - $y1 < 0.26 - 1e-9} {
+        error "lieflip::via1_join: the rectangles overlap too little for a via1 cut"
+    }
+    lieflip::paint_um m2c $x1 $y1 $x2 $y2
+    return [list $x1 $y1 $x2 $y2]
+}

@@ -25,7 +25,7 @@ proc lieflip::guard_ring {caller kind arguments} {
     set net [expr {$kind eq "p" ? "VSUB" : "VNW"}]
     set options [lieflip::parse_options $caller \
         [list box "" clearance [lieflip::ring_clearance_min $kind] width 0.41 pitch 0.5 \
-            fill 1 net $net name "" kit sky130A] \
+            fill 1 open "" net $net name "" kit sky130A] \
         $arguments {box}]
     dict with options {}
 
@@ -62,6 +62,14 @@ proc lieflip::guard_ring {caller kind arguments} {
     if {$fill ni {0 1}} {
         error "$caller: fill must be 0 or 1, not \"$fill\""
     }
+    foreach side $open {
+        if {$side ni {bottom top left right}} {
+            error "$caller: open side \"$side\" is not one of bottom, top, left, right"
+        }
+    }
+    if {[llength [lsort -unique $open]] == 4} {
+        error "$caller: a ring open on every side has no metal1 for its port"
+    }
     set enclosure [lieflip::rules::get mv_nwell_over_ntap]
     set hole [expr {min($x2 - $x1, $y2 - $y1) + 2 * ($clearance - $enclosure)}]
     set hole_min [lieflip::rules::get hv_nwell_space]
@@ -70,6 +78,9 @@ proc lieflip::guard_ring {caller kind arguments} {
     }
     if {$name eq ""} {
         set name [string map {. p - m} "lieflip_ring_${kind}_[join [lmap value $box {format %g $value}] _]"]
+        foreach side [lsort $open] {
+            append name _open_$side
+        }
     }
 
     # outline the tap and its centre line
@@ -98,27 +109,35 @@ proc lieflip::guard_ring {caller kind arguments} {
     foreach side $sides {
         lieflip::paint_um $tap {*}$side
     }
-    foreach layer {locali metal1} {
-        lieflip::paint_um $layer [expr {$cx1 - $metal_half}] [expr {$cy1 - $metal_half}] \
-            [expr {$cx2 + $metal_half}] [expr {$cy1 + $metal_half}]
-        lieflip::paint_um $layer [expr {$cx1 - $metal_half}] [expr {$cy2 - $metal_half}] \
-            [expr {$cx2 + $metal_half}] [expr {$cy2 + $metal_half}]
-        lieflip::paint_um $layer [expr {$cx1 - $metal_half}] [expr {$cy1 - $metal_half}] \
-            [expr {$cx1 + $metal_half}] [expr {$cy2 + $metal_half}]
-        lieflip::paint_um $layer [expr {$cx2 - $metal_half}] [expr {$cy1 - $metal_half}] \
-            [expr {$cx2 + $metal_half}] [expr {$cy2 + $metal_half}]
+    #
+    # An open side keeps its tap and local interconnect but has no metal1 and no
+    # mcon, so that metal1 can cross it.
+    set metal_sides [dict create \
+        bottom [list [expr {$cx1 - $metal_half}] [expr {$cy1 - $metal_half}] [expr {$cx2 + $metal_half}] [expr {$cy1 + $metal_half}]] \
+        top [list [expr {$cx1 - $metal_half}] [expr {$cy2 - $metal_half}] [expr {$cx2 + $metal_half}] [expr {$cy2 + $metal_half}]] \
+        left [list [expr {$cx1 - $metal_half}] [expr {$cy1 - $metal_half}] [expr {$cx1 + $metal_half}] [expr {$cy2 + $metal_half}]] \
+        right [list [expr {$cx2 - $metal_half}] [expr {$cy1 - $metal_half}] [expr {$cx2 + $metal_half}] [expr {$cy2 + $metal_half}]]]
+    dict for {side rect} $metal_sides {
+        lieflip::paint_um locali {*}$rect
+        if {$side ni $open} {
+            lieflip::paint_um metal1 {*}$rect
+        }
     }
 
     # place the contacts at the pitch, corners on the horizontal sides
+    set rise [expr {$cy2 - $cy1 - 2 * $pitch}]
     foreach type [list $tap_contact mcon] {
-        lieflip::contact_row $type $contact $pitch $cx1 $cy1 $cx2 $cy1
-        lieflip::contact_row $type $contact $pitch $cx1 $cy2 $cx2 $cy2
-        set rise [expr {$cy2 - $cy1 - 2 * $pitch}]
+        set lines [dict create \
+            bottom [list $cx1 $cy1 $cx2 $cy1] top [list $cx1 $cy2 $cx2 $cy2]]
         if {$rise >= 0} {
-            lieflip::contact_row $type $contact $pitch $cx1 [expr {$cy1 + $pitch}] \
-                $cx1 [expr {$cy1 + $pitch + $rise}]
-            lieflip::contact_row $type $contact $pitch $cx2 [expr {$cy1 + $pitch}] \
-                $cx2 [expr {$cy1 + $pitch + $rise}]
+            dict set lines left [list $cx1 [expr {$cy1 + $pitch}] $cx1 [expr {$cy1 + $pitch + $rise}]]
+            dict set lines right [list $cx2 [expr {$cy1 + $pitch}] $cx2 [expr {$cy1 + $pitch + $rise}]]
+        }
+        dict for {side line} $lines {
+            if {$type eq "mcon" && $side in $open} {
+                continue
+            }
+            lieflip::contact_row $type $contact $pitch {*}$line
         }
     }
 
@@ -142,8 +161,14 @@ proc lieflip::guard_ring {caller kind arguments} {
         }
     }
 
-    # label the ring on the bottom side of its metal
+    # label the ring on the bottom side of its metal, or on the first other side with metal1
     set port [list metal1 $cx1 [expr {$cy1 - $metal_half}] $cx2 [expr {$cy1 + $metal_half}]]
+    foreach side {left right top} {
+        if {"bottom" in $open && $side ni $open} {
+            set port [list metal1 {*}[dict get $metal_sides $side]]
+            break
+        }
+    }
     lieflip::label_um $net {*}$port
     set ports [dict create $net [list metal1 {*}[lmap value [lrange $port 1 end] {lieflip::round_um $value}]]]
 

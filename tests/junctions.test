@@ -42,6 +42,7 @@ namespace eval junctions_test {
     variable fixed {
         {mdde_n XDC} {ad 100 pd 40}
         {mdde_p XDC} {ad 100 pd 40}
+        {block_test XDC} {ad 100 pd 40}
     }
 
     # tables of the cases
