@@ -21,6 +21,10 @@ build/gds/%.gds: cells/%.tcl $(LIBRARY)
 		{ tail -20 build/log/$*.log; exit 1; }
 	@grep '^build:' build/log/$*.log
 
+# test instances that draw their element and its bias in the same session
+build/gds/mdde_n_test.gds: cells/mdde_n.tcl cells/mdde_bias.tcl
+build/gds/mdde_p_test.gds: cells/mdde_p.tcl cells/mdde_bias.tcl
+
 # run the tcltest suite in Magic
 test: layouts
 	$(MAGIC) tests/all.tcl </dev/null
