@@ -10,13 +10,13 @@ XWG WELL G VRECT WELL sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.285 as=0.285 p
 XDC VRECT X X X sky130_fd_pr__nfet_g5v0d10v5 W=10 L=0.5 ad=100 pd=40 as=2.85 ps=20.57
 * sense reference
 XSR VB NB VSUB VSUB sky130_fd_pr__nfet_g5v0d10v5 W=4 L=16 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XMB VB VB VRECT VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 m=16 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XMB VB VB VRECT VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 m=16 ad=0.28 as=0.3162 pd=2.28 ps=2.5662
 * set comparator, 1/64 of the reference width, so it trips about 4 nVt forward
 XSS D1 NB VSUB VSUB sky130_fd_pr__nfet_g5v0d10v5 W=4 L=16 ad=1.14 as=1.14 pd=8.57 ps=8.57
 XM1 D1 VB X VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=4 ad=0.1425 as=0.1425 pd=1.57 ps=1.57
 * release comparator, 12 of the 16 reference units, so it trips a few mV forward
 XSF D2 NB VSUB VSUB sky130_fd_pr__nfet_g5v0d10v5 W=4 L=16 ad=1.14 as=1.14 pd=8.57 ps=8.57
-XM2 D2 VB X VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 m=12 ad=0.57 as=0.57 pd=4.57 ps=4.57
+XM2 D2 VB X VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=2 L=4 m=12 ad=0.28 as=0.3283 pd=2.28 ps=2.6617
 * set and release logic
 XI1 D1 SETB VRECT_A VSUB mdde_schmitt
 XI3 D2 FWB VRECT_A VSUB mdde_schmitt

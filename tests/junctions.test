@@ -19,11 +19,16 @@ namespace eval junctions_test {
     #   in the cell's script
     #   "row", a drain net, matched_pair or mirror, and its options
     #   "script row" and a drain net, for the one row call in the cell's script
+    #   "device", a type and a device name, for that device of a device_row call
     variable drawn {
         mdde_bridge XSA VP {-type nfet_g5v0d10v5 -width 1000 -finger 25 -length 0.5 -current 5}
         mdde_bridge XSB VN {-type nfet_g5v0d10v5 -width 1000 -finger 25 -length 0.5 -current 5}
         mdde_n XMN VSS {-type nfet_g5v0d10v5 -width 20 -finger 5 -length 0.5 -current 0.6}
         mdde_p XMP VRECT {-type pfet_g5v0d10v5 -width 60 -finger 10 -length 0.5 -current 0.6}
+        mdde_n XMB VSS {device nfet_g5v0d10v5 XMB}
+        mdde_n XM2 X {device nfet_g5v0d10v5 XM2}
+        mdde_p XMB VRECT {device pfet_g5v0d10v5 XMB}
+        mdde_p XM2 X {device pfet_g5v0d10v5 XM2}
         switch_n_test {XM1 XM2 XM3 XM4 XM5 XM6 XM7 XM8} S {script nfet_g5v0d10v5}
         switch_p_test {XM1 XM2 XM3 XM4 XM5 XM6 XM7 XM8} S {script pfet_g5v0d10v5}
         diode_test {XN1 XN2 XN3 XN4} SN {script nfet_g5v0d10v5}
@@ -138,11 +143,29 @@ proc junctions_test::row_call {cell {folder ""}} {
     return [lindex $calls 0]
 }
 
+# one device of a device_row call in a cell's script, as its list of keys
+proc junctions_test::device_spec {cell name {folder ""}} {
+    variable root
+    if {$folder eq ""} {
+        set folder [file join $root cells]
+    }
+    set path [file join $folder $cell.tcl]
+    set text [junctions_test::script_text $path]
+    set found [regexp -all -inline "\\{name [string map {. \\.} $name] (\[^\}\]*)\\}" $text]
+    if {[llength $found] != 2} {
+        error "junctions.test: [file tail $path] holds [expr {[llength $found] / 2}] device_row devices named $name, not one"
+    }
+    return [list name $name {*}[lindex $found 1]]
+}
+
 # drawn table with the script calls read
 proc junctions_test::resolve {drawn {folder ""}} {
     set resolved {}
     foreach {subckt names net options} $drawn {
-        if {[lrange $options 0 1] eq {script row}} {
+        if {[lindex $options 0] eq "device"} {
+            set options [list device [lindex $options 1] \
+                [junctions_test::device_spec $subckt [lindex $options 2] $folder]]
+        } elseif {[lrange $options 0 1] eq {script row}} {
             set options [list row [lindex $options 2] {*}[junctions_test::row_call $subckt $folder]]
         } elseif {[lindex $options 0] eq "script"} {
             set options [junctions_test::script_call $subckt [lindex $options 1] $folder]
@@ -158,7 +181,13 @@ proc junctions_test::drawn_device {options} {
     if {[dict exists $drawn_cache $options]} {
         return [dict get $drawn_cache $options]
     }
-    if {[lindex $options 0] eq "row"} {
+    if {[lindex $options 0] eq "device"} {
+        lassign $options - type spec
+        set sizes [dict get [lieflip::device_row_junctions [list $spec]] [dict get $spec name]]
+        dict set sizes fingers [expr {[dict exists $spec nf] ? [dict get $spec nf] : 1}]
+        set device [dict create origin device_row_junctions sizes $sizes width [dict get $spec w] \
+            length [dict get $spec l] type $type]
+    } elseif {[lindex $options 0] eq "row"} {
         lassign $options - drain row arguments
         set devices [lieflip::row_junctions $row {*}$arguments]
         if {![dict exists $devices $drain]} {
@@ -386,9 +415,11 @@ proc junctions_test::mirror {args} {
 }
 
 # extract a built cell and return its devices as {drain gate source values}
-proc junctions_test::extracted {cell} {
+proc junctions_test::extracted {cell {folder ""}} {
     variable root
-    set folder [file join $root build mag]
+    if {$folder eq ""} {
+        set folder [file join $root build mag]
+    }
     if {![file exists [file join $folder $cell.mag]]} {
         error "junctions.test: $cell is not built: no [file join $folder $cell.mag]"
     }
@@ -466,6 +497,75 @@ proc junctions_test::row_against_extraction {cell} {
         }
     }
     return [expr {[llength $mismatches] ? [join [lsort -unique $mismatches] {; }] : "match"}]
+}
+
+# compare the extracted devices of a built block with device_row_junctions of its script
+#
+# Devices are matched by width and length, so a script whose devices of one size
+# differ in their junctions is refused. A cold-start junction counts as the device
+# that lieflip::cold_junction draws. A device whose drain is the source net of
+# its spec is turned round first.
+proc junctions_test::devices_against_extraction {cell} {
+    variable root
+    set text [junctions_test::script_text [file join $root cells $cell.tcl]]
+    set specs [dict create]
+    foreach {match body} [regexp -all -inline {\{(name [^\}]*)\}} $text] {
+        set spec $body
+        set sizes [dict get [lieflip::device_row_junctions [list $spec]] [dict get $spec name]]
+        set key [list [dict get $spec w] [dict get $spec l]]
+        if {[dict exists $specs $key] && [lindex [dict get $specs $key] 1] ne $sizes} {
+            error "junctions.test: $cell draws two devices of $key um with other junctions"
+        }
+        dict set specs $key [list $spec $sizes]
+    }
+    foreach {match arguments} [regexp -all -inline {\[lieflip::cold_junction\s+([^\]]*)\]} $text] {
+        set options [dict create {*}$arguments]
+        set spec [list name XDC w [dict get $options -width] l [dict get $options -length] \
+            d [dict get $options -drain_net] g [dict get $options -well_net] \
+            s [dict get $options -well_net] drain_length [dict get $options -drain]]
+        set key [list [dict get $spec w] [dict get $spec l]]
+        dict set specs $key [list $spec [dict get [lieflip::device_row_junctions [list $spec]] XDC]]
+    }
+    # extract a flattened copy, as sign-off does
+    #
+    # Magic's hierarchical extraction of a block left out the devices of its
+    # upside-down side.
+    set flat_folder [makeDirectory junctions_flat_$cell]
+    set search [path search]
+    path search [file join $root build mag]
+    load $cell -silent
+    flatten ${cell}_junctions_flat
+    load ${cell}_junctions_flat -silent
+    save [file join $flat_folder ${cell}_junctions_flat]
+    path search $search
+    set devices [junctions_test::extracted ${cell}_junctions_flat $flat_folder]
+    removeDirectory junctions_flat_$cell
+
+    set mismatches {}
+    set count 0
+    foreach device $devices {
+        lassign $device drain gate source values
+        set key [list [format %g [dict get $values w]] [format %g [dict get $values l]]]
+        if {![dict exists $specs $key]} {
+            lappend mismatches "a device of $key um that the script does not draw"
+            continue
+        }
+        incr count
+        lassign [dict get $specs $key] spec sizes
+        if {$drain eq [dict get $spec s]} {
+            set values [dict create ad [dict get $values as] as [dict get $values ad] \
+                pd [dict get $values ps] ps [dict get $values pd]]
+        }
+        foreach name {ad as pd ps} {
+            if {abs([dict get $values $name] - [dict get $sizes $name]) > 1e-6} {
+                lappend mismatches "$key $name [dict get $values $name], device_row_junctions [dict get $sizes $name]"
+            }
+        }
+    }
+    if {$count == 0} {
+        lappend mismatches "no device was extracted"
+    }
+    return [expr {[llength $mismatches] ? [join [lsort -unique $mismatches] {; }] : "match $count"}]
 }
 
 # Finger count
@@ -756,6 +856,10 @@ test junctions-6.4 {every extracted finger of ring_p_test has its row junctions}
 } -result match
 
 # Row schematic cases
+
+test junctions-6.5 {every extracted device of block_test has its device_row junctions} -body {
+    junctions_test::devices_against_extraction block_test
+} -result {match 7}
 
 test junctions-7.1 {a clean row case has no fault} -body {
     junctions_test::case row_clean $junctions_test::row_case
