@@ -375,6 +375,132 @@ one. An NMOS is placed in a p-tap ring.
 cell ``TOP`` (created if it does not exist) and returns the ring's ports.
 ``lieflip::shift_ports PORTS OFFSET`` moves a port list by the same offset.
 
+Device rows
+-----------
+
+``lieflip::device_row`` draws a row of separate thick-oxide devices of one type,
+left to right, each on its own diffusion. A device is a list of keys:
+
+.. list-table::
+   :header-rows: 1
+
+   * - key
+     - meaning
+     - allowed
+   * - ``name``
+     - device name, unique in the row
+     -
+   * - ``w``
+     - width of each finger in um
+     - 0.42 um (difftap.2) up to the widest finger of a ring, as for the pair
+   * - ``l``
+     - gate length in um
+     - 0.5 um or more (hvpoly.13)
+   * - ``nf``
+     - finger count, 1 by default
+     - a whole number; the columns alternate source and drain from the left
+   * - ``d``, ``g``, ``s``
+     - drain, gate and source nets
+     -
+   * - ``drain_length``
+     - a drain drawn long on purpose, for a junction of set area
+     - single-finger devices only
+
+The fingers of a device meet in a poly bar above the diffusion, contacted at its
+right end under the gate stub. Every source and drain column and every gate rises
+as a stub to the top of the row, on metal1 by default, or with ``-stubs metal3``
+through via1 and via2 at a common height, for the side of a block that lies above
+its channel. The row has no body tie and no well, so it is always placed in a
+ring. The proc returns the cell and its stubs as ``{net layer x y}``, where ``y``
+is the top end of the stub.
+
+``lieflip::device_row_junctions DEVICES`` returns the junction areas and
+perimeters per finger of each device, drawing nothing, for the schematic. Each
+finger takes an equal share of every column beside it. A two-finger device of
+2 um by 4 um, for example, has ``ad=0.28 as=0.57 pd=2.28 ps=4.57`` per finger.
+
+Blocks
+------
+
+``lieflip::block`` builds a cell from two sides around a routing channel. Each side
+is a list of groups placed left to right, and each group is a list of members in
+one ring: a p-tap ring (``kind p``), a filled n-well ring (``kind n``) or none for
+a member that brings its own rings (``kind none``). The bottom side takes metal1
+stubs and its rings are open on the channel side, with tap and local interconnect
+but no metal1 there. The top side takes metal3 stubs and is placed upside down, so
+its stubs point down into the channel.
+
+In the channel every net has a metal2 track. Nets whose stubs do not overlap share
+a track, and every port has one across the whole block, labelled at its left end.
+Each stub runs to its net's track and ends in via1 (from below) or via2 (from
+above). Metal1 and metal3 stubs never meet, so the channel needs no other rule.
+Every ring also sends a stub of its own net, so bodies and wells join their nets
+in the channel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - meaning
+   * - ``-name``
+     - cell name; the sides are drawn as ``NAME_bottom`` and ``NAME_top``
+   * - ``-bottom``, ``-top``
+     - the groups of each side, dictionaries of ``kind``, ``net`` (the ring's),
+       ``members`` (``{cell stubs}`` each) and optionally ``space`` (um before the
+       group, 2.5 um by default) and ``lift`` (um of the members off the side's
+       edge)
+   * - ``-ports``
+     - nets that get a labelled track across the block
+   * - ``-channel``
+     - smallest channel height in um
+
+A p-tap ring of a group keeps 1.1 um from its members. Magic grows the thick-oxide
+marker 0.185 um around each 5 V diffusion and closes gaps below 0.69 um, so a ring
+at its smallest clearance half merges with the devices beside it and leaves a notch
+under the 0.7 um of hvi.2a. An n-well ring is marked whole and keeps its default
+clearance. A net with a single stub that is not a port is refused, because it is
+nearly always a misspelt net.
+
+The proc returns the cell, its port tracks and the offset of every member, which
+``lieflip::block_rect`` turns into the block's coordinates for the buses that a
+cell script draws afterwards. ``lieflip::switch_member`` wraps a power switch with
+stubs on its gate pad and its first drain column, so that it can be a member, and
+leaves the source strap for such a bus. ``lieflip::via1_join`` places via1 cuts
+where a metal2 bus crosses a metal1 rectangle, and ``lieflip::join_tracks`` joins
+the tracks of two blocks that stand side by side.
+
+Cold-start junction
+-------------------
+
+``lieflip::cold_junction`` draws a junction as the long drain of a thick-oxide
+NMOS held off, in an isolated p-well. The gate and the source are tied to the
+inner p-tap ring, the deep n-well is tied to the same net through an open n-tap
+ring over its edge, and the two rings meet on the left. The parasitic NPN of the
+junction then has its collector on its base and cannot inject into the substrate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - meaning
+   * - ``-width``, ``-length``
+     - width and gate length of the device held off
+   * - ``-drain``
+     - drain length in um; the junction area is width times drain length
+   * - ``-drain_net``, ``-well_net``
+     - net names of the drain and of the well
+   * - ``-stubs``
+     - ``metal1`` or ``metal3``, for the side of a block
+
+The n-tap ring is 0.77 um wide, so that its n-well band overlaps the deep n-well
+edge by 0.4 um outside and 1.03 um inside (nwell.5a, nwell.7). The drain leaves on
+metal2 across both rings, and its metal1 column is widened to 0.92 um over the
+drain so that a crossing bus meets it with four via1 cuts for the junction's full
+current. The proc returns the cell, its stubs, and as ports the drain column and
+the right side of the outer ring, where the buses of the cell above join them.
+A deep n-well must keep 4.5 um from any other n-well (nwell.7), so give the next
+group a ``space`` of 5 um.
+
 Checks
 ------
 
@@ -462,10 +588,17 @@ dummies are shorted devices, which LVS drops, so the schematics do not list them
        through its n-well ring
      - 41.16
      - 9.9
+   * - ``block_test``
+     - a block of a 5 V inverter and a NAND gate, NMOS below the channel and PMOS
+       above it, beside a cold-start junction of 10 um by 10 um
+     - 1090.17
+     - 108.0
 
 The areas and wiring capacitances are the ``CELL.area_um2`` and
 ``CELL.wiring_fF`` figures of ``signoff run signoff/primitives.toml`` (signoff
-1.6c) on 2026-12-20, on the change that added the pair, the diode and the mirror.
+1.6c) on 2026-12-20, on the change that added the pair, the diode and the mirror,
+and for ``block_test`` of the same command on 2026-12-21, on the change that added
+the device rows and blocks.
 The wiring capacitance is the extracted capacitance of the cell's wires without
 resistance.
 
