@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := $(basename $(notdir $(wildcard cells/*.tcl)))
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
-CONFIGS := primitives bridge_ci monitor monitor_schematic
+CONFIGS := primitives elements bridge_ci monitor monitor_schematic
 FULL_CONFIGS := $(CONFIGS) bridge bridge_schematic
 LIBRARY := $(wildcard lib/*.tcl) scripts/build_cell.tcl
 
