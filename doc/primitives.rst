@@ -728,3 +728,8 @@ The pictures are rendered from each test instance's GDS by
 .. figure:: images/ring_n_test.png
 
    ``ring_n_test``
+
+.. figure:: images/block_test.png
+
+   ``block_test``, the cold-start junction on the left, the NMOS row below the
+   channel and the PMOS row above it

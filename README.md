@@ -13,7 +13,9 @@ is drawn, checked and signed off here. The bridge (release 0.2) and the monitor
 exists as a schematic (`cells/mdde_bridge.spice`): the four MDDE elements of the
 design study in `doc/mdde_study.rst`, the two flip switches with their bootstrap
 drivers and the damping resistor, described in `doc/bridge.rst`. Its clamp is not
-built yet, and nothing of the bridge is laid out yet.
+built yet. The two MDDE element types and their bias are laid out and signed off
+alone on their extracted netlists (`doc/elements.rst`), and the rest of the bridge
+is not laid out yet.
 
 ## Setting up
 
@@ -24,7 +26,7 @@ do the whole set-up on a fresh checkout:
 
 | command | what it does |
 |---|---|
-| `make signoff` | draws every cell from its script in Magic, writes the GDS and `.mag` views under `build/`, and runs `signoff run` on `primitives`, `bridge_ci`, `monitor` and `monitor_schematic`, which extracts the netlists and signs them off |
+| `make signoff` | draws every cell from its script in Magic, writes the GDS and `.mag` views under `build/`, and runs `signoff run` on `primitives`, `elements`, `bridge_ci`, `monitor` and `monitor_schematic`, which extracts the netlists and signs them off |
 | `make check` | runs the tcltest suite, the strap check and the ring check, then the sign-off of `make signoff`, and fails when any of them fails; CI runs this through `.ci/run` |
 
 Before every release, and at every review, `make signoff-full` runs everything
@@ -58,7 +60,8 @@ magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicr
 
 The user guide in `doc/primitives.rst` describes every procedure with its
 options and ports, the strap and ring checks, and the test instances with their
-pictures and sign-off figures.
+pictures and sign-off figures. `doc/elements.rst` describes the element layouts
+and their sign-off.
 
 Straps, columns and vias are sized for current. The SKY130 rule manual gives no
 electromigration rules, so the metal figures are the estimates that the open_pdks
