@@ -7,48 +7,31 @@ lassign [lieflip::switch_member -type nfet_g5v0d10v5 -width 20 -finger 5 -length
     -current 0.6 -gate_net G -drain_net X -member mdde_n_main] main main_stubs main_ports
 
 # draw the sense circuit, the logic and the gate driver
-lassign [lieflip::device_row -type nfet_g5v0d10v5 -name mdde_n_nmos -devices {
+set supplies {VDD VRECT_A VSS VSUB}
+set logic [list \
+    schmitt XI1 [list A D1 Y SET {*}$supplies] \
+    schmitt XI3 [list A D2 Y FW {*}$supplies] \
+    inv XI4 [list A CLK Y CLKB {*}$supplies] \
+    nand2 XG1 [list A CLKB B FW Y RST {*}$supplies] \
+    nor2 XL.XL1 [list A SET B ON Y OFF {*}$supplies] \
+    nor2 XL.XL2 [list A RST B OFF Y ON {*}$supplies] \
+    inv XDR [list A ON Y GD {*}$supplies]]
+lassign [lieflip::device_row -type nfet_g5v0d10v5 -name mdde_n_nmos -devices [concat {
     {name XMB w 2 l 4 nf 16 d VB g VB s VSS}
     {name XM1 w 0.5 l 4 d D1 g VB s X}
     {name XM2 w 2 l 4 nf 12 d D2 g VB s X}
-    {name XI1.XN1 w 0.42 l 4 d SET_M g D1 s VSUB}
-    {name XI1.XN2 w 0.42 l 4 d SET g D1 s SET_M}
-    {name XI1.XN3 w 0.42 l 1 d SET_M g SET s VRECT_A}
-    {name XI3.XN1 w 0.42 l 4 d FW_M g D2 s VSUB}
-    {name XI3.XN2 w 0.42 l 4 d FW g D2 s FW_M}
-    {name XI3.XN3 w 0.42 l 1 d FW_M g FW s VRECT_A}
-    {name XI4.XN w 0.42 l 2 d CLKB g CLK s VSUB}
-    {name XG1.XNA w 0.42 l 1 d RST g CLKB s RST_M}
-    {name XG1.XNB w 0.42 l 1 d RST_M g FW s VSUB}
-    {name XL.XL1.XNA w 0.42 l 1 d OFF g SET s VSUB}
-    {name XL.XL1.XNB w 0.42 l 1 d OFF g ON s VSUB}
-    {name XL.XL2.XNA w 0.42 l 1 d ON g RST s VSUB}
-    {name XL.XL2.XNB w 0.42 l 1 d ON g OFF s VSUB}
-    {name XDR.XN w 0.42 l 2 d GD g ON s VSUB}
+} [lieflip::logic_devices nfet_g5v0d10v5 $logic] {
     {name XPO w 4 l 0.5 d P g GD s VSUB}
     {name XDS w 4 l 0.5 d G g G s P}
-}] nmos nmos_stubs
-lassign [lieflip::device_row -type pfet_g5v0d10v5 -name mdde_n_pmos -stubs metal3 -devices {
+}]] nmos nmos_stubs
+lassign [lieflip::device_row -type pfet_g5v0d10v5 -name mdde_n_pmos -stubs metal3 -devices [concat {
     {name XSR w 4 l 16 d VB g PB s VRECT_A}
     {name XSS w 4 l 16 d D1 g PB s VRECT_A}
     {name XSF w 4 l 16 d D2 g PB s VRECT_A}
-    {name XI1.XP1 w 0.42 l 4 d SET_P g D1 s VRECT_A}
-    {name XI1.XP2 w 0.42 l 4 d SET g D1 s SET_P}
-    {name XI1.XP3 w 0.42 l 1 d SET_P g SET s VSUB}
-    {name XI3.XP1 w 0.42 l 4 d FW_P g D2 s VRECT_A}
-    {name XI3.XP2 w 0.42 l 4 d FW g D2 s FW_P}
-    {name XI3.XP3 w 0.42 l 1 d FW_P g FW s VSUB}
-    {name XI4.XP w 0.42 l 2 d CLKB g CLK s VRECT_A}
-    {name XG1.XPA w 0.42 l 1 d RST g CLKB s VRECT_A}
-    {name XG1.XPB w 0.42 l 1 d RST g FW s VRECT_A}
-    {name XL.XL1.XPA w 0.42 l 1 d OFF_M g SET s VRECT_A}
-    {name XL.XL1.XPB w 0.42 l 1 d OFF g ON s OFF_M}
-    {name XL.XL2.XPA w 0.42 l 1 d ON_M g RST s VRECT_A}
-    {name XL.XL2.XPB w 0.42 l 1 d ON g OFF s ON_M}
-    {name XDR.XP w 0.42 l 2 d GD g ON s VRECT_A}
+} [lieflip::logic_devices pfet_g5v0d10v5 $logic] {
     {name XSL w 0.42 l 16 d SL g PB s VRECT_A}
     {name XSET w 2 l 0.5 d G g GD s SL}
-}] pmos pmos_stubs
+}]] pmos pmos_stubs
 lassign [lieflip::device_row -type pfet_g5v0d10v5 -name mdde_n_hold -stubs metal3 -devices {
     {name XHO w 0.42 l 1 d VSUB g VRECT_A s G}
 }] hold hold_stubs

@@ -15,48 +15,32 @@ lassign [lieflip::device_row -type pfet_g5v0d10v5 -name mdde_p_well -stubs metal
 }] well well_stubs
 
 # draw the sense circuit, the logic and the gate driver
-lassign [lieflip::device_row -type pfet_g5v0d10v5 -name mdde_p_pmos -stubs metal3 -devices {
+set supplies {VDD VRECT_A VSS VSUB}
+set logic [list \
+    schmitt XI1 [list A D1 Y SETB {*}$supplies] \
+    schmitt XI3 [list A D2 Y FWB {*}$supplies] \
+    nor2 XG1 [list A CLK B FWB Y RSTB {*}$supplies] \
+    nand2 XL.XL1 [list A SETB B OFF Y ON {*}$supplies] \
+    nand2 XL.XL2 [list A RSTB B ON Y OFF {*}$supplies] \
+    inv XDR [list A OFF Y GD {*}$supplies]]
+lassign [lieflip::device_row -type pfet_g5v0d10v5 -name mdde_p_pmos -stubs metal3 -devices [concat {
     {name XMB w 2 l 4 nf 16 d VB g VB s VRECT}
     {name XM1 w 0.5 l 4 d D1 g VB s X}
     {name XM2 w 2 l 4 nf 12 d D2 g VB s X}
-    {name XI1.XP1 w 0.42 l 4 d SETB_P g D1 s VRECT_A}
-    {name XI1.XP2 w 0.42 l 4 d SETB g D1 s SETB_P}
-    {name XI1.XP3 w 0.42 l 1 d SETB_P g SETB s VSUB}
-    {name XI3.XP1 w 0.42 l 4 d FWB_P g D2 s VRECT_A}
-    {name XI3.XP2 w 0.42 l 4 d FWB g D2 s FWB_P}
-    {name XI3.XP3 w 0.42 l 1 d FWB_P g FWB s VSUB}
-    {name XG1.XPA w 0.42 l 1 d RSTB_M g CLK s VRECT_A}
-    {name XG1.XPB w 0.42 l 1 d RSTB g FWB s RSTB_M}
-    {name XL.XL1.XPA w 0.42 l 1 d ON g SETB s VRECT_A}
-    {name XL.XL1.XPB w 0.42 l 1 d ON g OFF s VRECT_A}
-    {name XL.XL2.XPA w 0.42 l 1 d OFF g RSTB s VRECT_A}
-    {name XL.XL2.XPB w 0.42 l 1 d OFF g ON s VRECT_A}
-    {name XDR.XP w 0.42 l 2 d GD g OFF s VRECT_A}
+} [lieflip::logic_devices pfet_g5v0d10v5 $logic] {
     {name XPO w 4 l 0.5 d Q g GD s VRECT_A}
-}] pmos pmos_stubs
+}]] pmos pmos_stubs
 lassign [lieflip::device_row -type pfet_g5v0d10v5 -name mdde_p_diode -stubs metal3 -devices {
     {name XDS w 4 l 0.5 d G g G s Q}
 }] diode diode_stubs
-lassign [lieflip::device_row -type nfet_g5v0d10v5 -name mdde_p_nmos -devices {
+lassign [lieflip::device_row -type nfet_g5v0d10v5 -name mdde_p_nmos -devices [concat {
     {name XSR w 4 l 16 d VB g NB s VSUB}
     {name XSS w 4 l 16 d D1 g NB s VSUB}
     {name XSF w 4 l 16 d D2 g NB s VSUB}
-    {name XI1.XN1 w 0.42 l 4 d SETB_M g D1 s VSUB}
-    {name XI1.XN2 w 0.42 l 4 d SETB g D1 s SETB_M}
-    {name XI1.XN3 w 0.42 l 1 d SETB_M g SETB s VRECT_A}
-    {name XI3.XN1 w 0.42 l 4 d FWB_M g D2 s VSUB}
-    {name XI3.XN2 w 0.42 l 4 d FWB g D2 s FWB_M}
-    {name XI3.XN3 w 0.42 l 1 d FWB_M g FWB s VRECT_A}
-    {name XG1.XNA w 0.42 l 1 d RSTB g CLK s VSUB}
-    {name XG1.XNB w 0.42 l 1 d RSTB g FWB s VSUB}
-    {name XL.XL1.XNA w 0.42 l 1 d ON g SETB s ON_M}
-    {name XL.XL1.XNB w 0.42 l 1 d ON_M g OFF s VSUB}
-    {name XL.XL2.XNA w 0.42 l 1 d OFF g RSTB s OFF_M}
-    {name XL.XL2.XNB w 0.42 l 1 d OFF_M g ON s VSUB}
-    {name XDR.XN w 0.42 l 2 d GD g OFF s VSUB}
+} [lieflip::logic_devices nfet_g5v0d10v5 $logic] {
     {name XSL w 0.42 l 16 d SL g NB s VSUB}
     {name XSET w 2 l 0.5 d G g GD s SL}
-}] nmos nmos_stubs
+}]] nmos nmos_stubs
 
 # join them through the channel, with the PMOS above it
 #

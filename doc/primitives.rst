@@ -414,6 +414,14 @@ its channel. The row has no body tie and no well, so it is always placed in a
 ring. The proc returns the cell and its stubs as ``{net layer x y}``, where ``y``
 is the top end of the stub.
 
+``lieflip::gate_devices TYPE GATE PREFIX PINS`` lists the devices of one type of
+a 5 V gate of ``cells/mdde_gates.spice`` (``inv``, ``nand2``, ``nor2`` or
+``schmitt``) for a row, named after the instance (``XI1.XN1``) and wired to the
+nets given for its pins ``A``, ``B``, ``Y``, ``VDD`` and ``VSS``. Its inner nodes
+become ``PREFIX.M``, ``PREFIX.PM`` and ``PREFIX.NM``. ``lieflip::logic_devices TYPE
+GATES`` joins the lists of several gates, each given as gate, prefix and pins, so
+that one list of gates gives both rows of a block.
+
 ``lieflip::device_row_junctions DEVICES`` returns the junction areas and
 perimeters per finger of each device, drawing nothing, for the schematic. Each
 finger takes an equal share of every column beside it. A two-finger device of

@@ -226,4 +226,64 @@ test blocks-junction-1.2 {the junction brings out its drain and its well by name
     list [lsort [lmap stub $stubs {lindex $stub 0}]] [lsort [dict keys $ports]] [flat_drc_errors $cell]
 } -result {{VSS X} {VSS X} 0}
 
+# Gate device lists
+
+set gates_schematic [file join [file dirname [file normalize [info script]]] .. cells mdde_gates.spice]
+
+# devices of a gate's subcircuit in cells/mdde_gates.spice, as gate_devices writes them
+proc schematic_gate {subckt prefix} {
+    global gates_schematic
+    set channel [open $gates_schematic]
+    set text [read $channel]
+    close $channel
+    if {![regexp "\\.subckt $subckt \[^\n\]*\n((?:X\[^\n\]*\n)*)" $text -> body]} {
+        error "no subcircuit $subckt in mdde_gates.spice"
+    }
+    set inner [dict create M $prefix.M PM $prefix.PM NM $prefix.NM]
+    set devices {}
+    foreach line [split [string trim $body] \n] {
+        lassign $line name drain gate source body model width length
+        set nets {}
+        foreach net [list $drain $gate $source] {
+            lappend nets [expr {[dict exists $inner $net] ? [dict get $inner $net] : $net}]
+        }
+        lassign $nets drain gate source
+        lappend devices [list name $prefix.$name w [string range $width 2 end] \
+            l [string range $length 2 end] d $drain g $gate s $source]
+    }
+    return $devices
+}
+
+test blocks-gates-1.1 {the gate lists are the devices of the gate subcircuits} -body {
+    set found {}
+    foreach {gate subckt} {inv mdde_inv nand2 mdde_nand2 nor2 mdde_nor2 schmitt mdde_schmitt} {
+        set pins {A A B B Y Y VDD VDD VSS VSS}
+        if {$gate in {inv schmitt}} {
+            set pins {A A Y Y VDD VDD VSS VSS}
+        }
+        set listed [concat [lieflip::gate_devices pfet_g5v0d10v5 $gate U $pins] \
+            [lieflip::gate_devices nfet_g5v0d10v5 $gate U $pins]]
+        lappend found $gate [expr {$listed eq [schematic_gate $subckt U]}]
+    }
+    set found
+} -result {inv 1 nand2 1 nor2 1 schmitt 1}
+
+test blocks-gates-1.2 {an unknown gate is refused} -body {
+    lieflip::gate_devices nfet_g5v0d10v5 xor2 U {A A Y Y}
+} -returnCodes error -match glob -result {*gate "xor2" is not one of inv, nand2, nor2, schmitt*}
+
+test blocks-gates-1.3 {a gate without one of its pins is refused} -body {
+    lieflip::gate_devices nfet_g5v0d10v5 nand2 U {A A Y Y VSS VSS}
+} -returnCodes error -match glob -result {*the nand2 gate needs pin B*}
+
+test blocks-gates-1.4 {an unknown pin is refused} -body {
+    lieflip::gate_devices nfet_g5v0d10v5 inv U {A A Y Y Z Z}
+} -returnCodes error -match glob -result {*pin "Z" is not one of A, B, Y, VDD, VSS*}
+
+test blocks-gates-1.5 {a list of gates keeps its order} -body {
+    lmap device [lieflip::logic_devices nfet_g5v0d10v5 {inv U1 {A A Y Y VSS VSS} nand2 U2 {A A B B Y Y VSS VSS}}] {
+        dict get $device name
+    }
+} -result {U1.XN U2.XNA U2.XNB}
+
 cleanupTests
