@@ -595,7 +595,13 @@ counts the runs of each configuration that runs the bridge, from the runs of
 ``.ci/run`` on a clean clone with an empty HOME, held to two cores, ran
 ``make check`` in 1237 s (run of 2026-12-21 at fe85d28), of which ``bridge_ci``
 took 1149 s. An earlier run beside the nine-corner ``bridge_schematic`` on the
-other six cores took 1662 s. The plan gives
+other six cores took 1662 s. A run on 2026-12-21 after the element layouts took
+2478 s, of which ``bridge_ci`` took 1867 s, with its ``operate`` runs at 116 to
+209 s each. The only change to the bridge's netlist in between was the junction
+sizes of the sense comparators' reference and release devices, and a run of
+``operate`` at tt 27 C and 20 kohm with the new and with the former sizes took
+140 s and 141 s on one core each, side by side, so the change does not account
+for the longer runs. The plan gives
 ``bridge_ci`` 35 minutes on two cores, and bridge steps 2 to 4 add their benches
 to it. The extracted bridge will be slower than the schematic by an amount that
 only its first run shows. If ``bridge_ci`` passes 35 minutes, the next lever is

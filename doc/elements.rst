@@ -374,12 +374,18 @@ Run time
      - 7.0
    * - ``signoff run signoff/elements.toml`` (9 corners and 40 samples), two cores
      - 447
+   * - the elements' spec check inside ``.ci/run``, two cores
+     - 437
+   * - ``.ci/run`` on a clean clone with an empty HOME, two cores
+     - 2478
 
 The extracted netlists hold 169 devices and 594 wiring capacitors and simulate
 about 1.6 times slower than the schematics. The sign-off run took 7.5 minutes on
 two cores while other simulations shared the machine, against the plan's 5 minutes
 for the primitives, the elements and the flip network together. At the quiet
-figures above its 49 runs need about 4.7 minutes on two cores.
+figures above its 49 runs need about 4.7 minutes on two cores. The ``.ci/run``
+figures are of one run on 2026-12-21 at the change that added this guide, in which
+``bridge_ci`` took 1867 s (see "Run time" in the bridge guide).
 
 
 Open points
