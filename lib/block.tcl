@@ -489,10 +489,10 @@ proc lieflip::element_test {name element bias nets pins} {
     }
 }
 
-# ports of a drawn cell as {net {layer x1 y1 x2 y2}}, read from its port labels
+# ports of a cell that lieflip::block drew in this session, as {net {layer x1 y1 x2 y2}}
 #
-# A port's rectangle is the whole metal run under its label, as lieflip::block
-# labels the left end of a track and records the track.
+# A port's rectangle is its whole track, or the bus that the cell script recorded
+# with lieflip::record_port.
 proc lieflip::cell_ports {cell} {
     variable block_ports
     if {![info exists block_ports] || ![dict exists $block_ports $cell]} {

@@ -102,8 +102,7 @@ proc lieflip::row_devices_plan {caller devices} {
 
 # draw the stub of one terminal from its start up to the row's top
 #
-# A metal3 stub leaves metal1 through via1 and via2 at the jog, offset from each
-# other, because Magic cannot stack the two contacts.
+# A metal3 stub leaves metal1 through via1 at the jog and via2 0.5 um above it.
 proc lieflip::row_stub {layer x bottom jog top} {
     variable stub_jog
     set half [expr {0.32 / 2.0}]
