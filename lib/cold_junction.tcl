@@ -1,5 +1,32 @@
 # Cold-start junction in an isolated p-well
 
+# rings and deep n-well that isolate a device box in its own p-well
+#
+# Returns the p-tap ring's clearance, width and outer box, the n-tap band's
+# clearance, width and outer box, and the deep n-well rectangle, all in um.
+#
+# The n-well band is 1.43 um wide, so that it overlaps the deep n-well edge by
+# 0.4 um outside and 1.03 um inside (nwell.5a, nwell.7).
+proc lieflip::isolation_boxes {box} {
+    lassign $box dx1 dy1 dx2 dy2
+    set ring_width 0.41
+    set clearance [lieflip::group_clearance p]
+    set inner_box [list [expr {$dx1 - $clearance - $ring_width}] [expr {$dy1 - $clearance - $ring_width}] \
+        [expr {$dx2 + $clearance + $ring_width}] [expr {$dy2 + $clearance + $ring_width}]]
+    set band 0.77
+    set outer_clearance 0.8
+    lassign $inner_box ix1 iy1 ix2 iy2
+    set ox1 [expr {$ix1 - $outer_clearance - $band}]
+    set oy1 [expr {$iy1 - $outer_clearance - $band}]
+    set ox2 [expr {$ix2 + $outer_clearance + $band}]
+    set oy2 [expr {$iy2 + $outer_clearance + $band}]
+    set inset 0.07
+    set dnwell [list [expr {$ox1 + $inset}] [expr {$oy1 + $inset}] \
+        [expr {$ox2 - $inset}] [expr {$oy2 - $inset}]]
+    return [dict create clearance $clearance ring_width $ring_width inner $inner_box \
+        outer_clearance $outer_clearance band $band outer [list $ox1 $oy1 $ox2 $oy2] dnwell $dnwell]
+}
+
 # Draws the junction as the long drain of a device held off, with its gate and
 # source on the p-well. The deep n-well is tied to the p-well, so the junction's
 # parasitic NPN has its collector on its base and cannot inject into the substrate.
@@ -19,33 +46,23 @@ proc lieflip::cold_junction {args} {
     lassign [lieflip::cell_bbox $device_cell] dx1 dy1 dx2 dy2
 
     # ring the device in p-tap, and that ring in n-tap over the deep n-well edge
-    #
-    # The n-well band is 1.43 um wide, so that it overlaps the deep n-well edge by
-    # 0.4 um outside and 1.03 um inside (nwell.5a, nwell.7).
-    set ring_width 0.41
-    set clearance [lieflip::group_clearance p]
+    set isolation [lieflip::isolation_boxes [list $dx1 $dy1 $dx2 $dy2]]
+    foreach key {clearance ring_width inner outer_clearance band outer dnwell} {
+        set $key [dict get $isolation $key]
+    }
     lassign [lieflip::ptap_ring -box [list $dx1 $dy1 $dx2 $dy2] -clearance $clearance \
         -net $well_net -name ${name}_pwell] \
         inner_ring inner_ports
-    set inner_box [list [expr {$dx1 - $clearance - $ring_width}] [expr {$dy1 - $clearance - $ring_width}] \
-        [expr {$dx2 + $clearance + $ring_width}] [expr {$dy2 + $clearance + $ring_width}]]
-    set band 0.77
-    set outer_clearance 0.8
-    lassign [lieflip::nwell_ring -box $inner_box -clearance $outer_clearance -width $band -fill 0 \
+    lassign [lieflip::nwell_ring -box $inner -clearance $outer_clearance -width $band -fill 0 \
         -net $well_net -name ${name}_dnwell] outer_ring outer_ports
-    lassign $inner_box ix1 iy1 ix2 iy2
-    set ox1 [expr {$ix1 - $outer_clearance - $band}]
-    set oy1 [expr {$iy1 - $outer_clearance - $band}]
-    set ox2 [expr {$ix2 + $outer_clearance + $band}]
-    set oy2 [expr {$iy2 + $outer_clearance + $band}]
+    lassign $inner ix1 iy1 ix2 iy2
+    lassign $outer ox1 oy1 ox2 oy2
 
     lieflip::new_cell $name
     lieflip::place $device_cell device 0 0
     lieflip::place $inner_ring pwell 0 0
     lieflip::place $outer_ring dnwell 0 0
-    set inset 0.07
-    lieflip::paint_um dnwell [expr {$ox1 + $inset}] [expr {$oy1 + $inset}] \
-        [expr {$ox2 - $inset}] [expr {$oy2 - $inset}]
+    lieflip::paint_um dnwell {*}$dnwell
 
     # tie the gate and the source to the inner ring's top side
     set inner_top [expr {$iy2 - $ring_width / 2.0}]

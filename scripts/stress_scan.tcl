@@ -322,24 +322,35 @@ proc stress::add_element {element text state_name} {
     }
 }
 
-# read a subcircuit call: name, nodes and subcircuit
+# parameters of a card, by lower-case name, as written
+proc stress::parameters {tokens} {
+    set parameters [dict create]
+    foreach token $tokens {
+        if {[regexp {^([^=]+)=(.*)$} $token -> key value]} {
+            dict set parameters [string tolower $key] $value
+        }
+    }
+    return $parameters
+}
+
+# read a subcircuit call: name, nodes, subcircuit and parameters
 proc stress::subckt_call {tokens where} {
     set names [stress::names_before_parameters $tokens]
     if {[llength $names] < 2} {
         error "stress: the instance of $where names no subcircuit: [join $tokens]"
     }
     return [dict create kind call name [lindex $names 0] nodes [lrange $names 1 end-1] \
-        target [lindex $names end] where $where]
+        target [lindex $names end] where $where parameters [stress::parameters $tokens]]
 }
 
-# read a MOSFET card: name, drain, gate, source, body and model
+# read a MOSFET card: name, drain, gate, source, body, model and parameters
 proc stress::mosfet_card {tokens where} {
     set names [stress::names_before_parameters $tokens]
     if {[llength $names] < 6} {
         error "stress: the MOSFET of $where has no four nodes and a model: [join $tokens]"
     }
     return [dict create kind mosfet name [lindex $names 0] nodes [lrange $names 1 4] \
-        target [lindex $names 5] where $where]
+        target [lindex $names 5] where $where parameters [stress::parameters $tokens]]
 }
 
 # map a net of an instance to its flattened name, 0 for ground

@@ -1,0 +1,7 @@
+* A drain on a pin in a well that no pin reaches
+.subckt case_top VP VRECT_A
+XE VP VRECT_A case_element
+.ends
+.subckt case_element X VRECT_A
+XM1 X G VRECT_A HIDDEN sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.5 as=0.25 pd=3 ps=2
+.ends

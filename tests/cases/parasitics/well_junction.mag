@@ -1,0 +1,7 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1700000000
+<< dnwell >>
+rect -602 -602 2896 2786
+<< end >>
