@@ -272,7 +272,7 @@ the P-type release spread twice as much as the N-type's (sigma 4.8 mV against
 Comparison with the design study
 --------------------------------
 
-The study's bench ``benches/mdde_dc.sp`` was run by hand with sign-off's model
+The study's bench ``benches/mdde_study_dc.sp`` (then ``benches/mdde_dc.sp``) was run by hand with sign-off's model
 header at tt 27 C and ss 125 C, beside ``element_dc`` on the schematics.
 
 .. list-table::
@@ -401,7 +401,7 @@ Open points
   1e-10 and the default ``chgtol``. Its step comparison (see "Time step" in the
   bridge guide) agreed at 16 points, but no run there looked for a single upset
   run. It stays open for bridge step 2.
-- ``benches/mdde_dc.sp`` of the design study still wires its deep n-well diode
+- ``benches/mdde_study_dc.sp`` of the design study still wires its deep n-well diode
   straight to its ammeter, so its ``deep_nwell_mv`` and the study's margins at
   125 C that rest on it read off by up to 18 mV.
 - With the gear method the simulator sometimes stalled in this bench, taking steps

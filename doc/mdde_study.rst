@@ -244,7 +244,7 @@ those.
 
    * - testbench
      - what it does
-   * - ``benches/mdde_dc.sp``
+   * - ``benches/mdde_study_dc.sp``, called ``mdde_dc`` below
      - one element of each type with a forced forward voltage, ramped from 20 mV
        reverse to 400 mV forward in 1 ms and back in 4 ms, and the junctions in
        parallel with the elements forced to 600 uA. The ramp carries the elements
@@ -261,10 +261,13 @@ those.
      - the same bridge with no clock and CL from 0 V, stopped at 1 V
    * - ``benches/bridge_parasitics.inc``
      - the vertical PNPs of the P-type elements' p+ diffusions on VP, VN and
-       VRECT and the deep n-well diodes on VP and VN, sized from the schematics
-       and included by both study testbenches and by ``operate``; the runs of
-       this study took it under its earlier name ``mdde_parasitics.inc``, with
-       the same devices
+       VRECT and the deep n-well diodes on VP and VN, included by both study
+       testbenches and by every bridge bench. The runs of this study took the
+       hand-written version of that time, under its earlier name
+       ``mdde_parasitics.inc``, with PNPs of 3, 1 and 1 units per P-type element
+       and switch wells of 3600 um2. The include is now generated from the
+       schematics and layouts (see the bridge guide, Junction devices at the
+       pins), with smaller devices
    * - ``benches/mdde_latch_loop.sp``
      - the element's latch and the study's first latch, each with its loop
        opened at one node, swept past both rails at the corner supply

@@ -50,7 +50,7 @@ proc study::runs {} {
         lappend runs [list loop_$corner mdde_latch_loop.sp $corner {} 1 {}]
     }
     foreach corner $bridge_corners {
-        lappend runs [list dc_$corner mdde_dc.sp $corner {} 1 {}]
+        lappend runs [list dc_$corner mdde_study_dc.sp $corner {} 1 {}]
         lappend runs [list operate_$corner mdde_study.sp $corner {ip=600u rl=20k} 1 {}]
         lappend runs [list operate_gear_$corner mdde_study.sp $corner {ip=600u rl=20k gear=1} 1 {}]
         lappend runs [list operate_1u_$corner mdde_study.sp $corner {ip=600u rl=20k max_step=1u} 1 {}]
