@@ -119,10 +119,13 @@ First review
        p-well whose deep n-well is tied to the p-well). Every bridge bench adds
        the vertical PNPs and the deep n-well diodes at the pins, sized from the
        drawn areas.
-     - The MDDE design study runs cold start at 10 and 200 kohm with the
-       vertical PNPs and deep n-well diodes of ``benches/bridge_parasitics.inc``,
-       and at 10 kohm without them, at its four corners. ``cold_start`` on the
-       extracted bridge does not exist yet.
+     - ``cold_start`` on the bridge schematic with the generated
+       ``benches/bridge_parasitics.inc`` reaches 1 V in 0.76 to 0.90 cycles at
+       the nine corners (row at most 20). At ss -40 C and 10 kohm it took
+       0.8986 cycles with the include and 0.9033 cycles without it, and the
+       PNPs sent 0.63 nC to the substrate against 1.22 uC through the P-type
+       elements (``doc/bridge.rst``, Cold start). The run on the extracted
+       bridge waits for its layout.
    * - R7
      - ``oxide_stress`` read inner nets by their schematic names, but Magic names
        unlabelled nets itself, so the extracted figure would abort or cover only
@@ -204,9 +207,13 @@ rule.
      - An element releases on its own drain-source reversal and at the flip
        clock edge, never on the sign of VP - VN alone. No flip is ever skipped.
      - ``reverse_charge_no_clock``: the reverse charge per cycle after the clock
-       stops at VRECT = 3 V, at most 1% (bench ``clock_stop``). The MDDE design
-       study runs the same case at its four corners. The signed-off bench, on the
-       extracted bridge, does not exist yet.
+       stops at VRECT = 3 V, at most 1% (bench ``clock_stop``). On the bridge
+       schematic it is met at tt -40 C, ff -40 C and ff 27 C and missed at the
+       other corners (8.5% at tt 27 C), because the flip drivers do not hold
+       their switches off once the clock stops (C1). With each switch's gate
+       held at its source the elements give 0.081% to 0.108% at the four
+       ``bridge_ci`` corners, so they release on their own reversal. The row
+       stays listed.
    * - S3
      - One permitted flip lifts VRECT about 0.66 V above the limiter threshold at
        200 kohm, past the 5.5 V stress limit, and a short run that starts near
@@ -237,11 +244,12 @@ rule.
      - Each element senses its own drain-source voltage with a comparator that
        trips at least 100 mV below the drop of every parallel junction at
        600 uA, at every corner.
-     - ``mdde_sense_margin`` at least 100 mV for each element type at every
-       corner (bench ``mdde_dc``), beside the locked ``mdde_drop`` row.
-       ``benches/mdde_dc.sp`` exists with the MDDE design study and gives the
-       margin at its four corners. Sign-off runs it only on the bridge, which does
-       not exist yet.
+     - ``mdde_sense_margin`` at least 100 mV for each element at every corner
+       (bench ``mdde_dc`` on the bridge, read at its terminals), beside the
+       locked ``mdde_drop`` row. On the schematic the least margin is 164.4 mV
+       at ss 125 C and 171.0 mV at tt 125 C, set by the N side of each
+       terminal, whose junctions pass 600 uA at 390.7 mV. The run on the
+       extracted bridge waits for its layout.
 
 Review of the shunt clamp
 -------------------------
@@ -305,9 +313,14 @@ records the probes behind F1 and F2.
        in the block's configuration and its pre-extraction view.
      - The rows ``reverse_charge_no_clock``, ``mdde_sense_margin`` and
        ``clamp_threshold`` in ``signoff/bridge.rows.toml``, which both views
-       include, and a test patch that moves the release trip 5 mV towards
-       reverse and must fail the clock-stop row. The patch comes with the MDDE
-       and does not exist yet.
+       include, and ``tests/faults/release_trip_reverse.patch``, which moves the
+       release trip of both elements 5 mV towards reverse (``element_dc`` reads
+       -1.5 and -1.3 mV against 3.5 and 3.7 mV at tt 27 C). At tt 27 C the
+       patched bridge gives 3.66% after the clock stops, but the bridge without
+       the patch gives 8.47%, so the row does not tell them apart (C1). With the
+       switch gates held at their sources the patched copy gives 0.0828%
+       against 0.0838% unpatched, so the patch survives the row (C2). Its fault
+       entry comes with the bridge layout and is expected to stay a listed miss.
    * - F5
      - With two release paths, a series diode in one of them is bypassed by the
        other, so the opened-diode fault cannot catch. With switch B's gate tied
@@ -610,6 +623,54 @@ rows' points, run with ``signoff sim`` and ``--at`` on the bridge schematic at
      - The step comparison of ``make bridge-study``, run on 2026-12-21: all
        7 figures at 16 points within their tolerances. The former step missed
        at 4 of the 16 points, by up to 9.3 uA and 23 mV of VRECT.
+
+Found by the benches of bridge step 2
+-------------------------------------
+
+``cold_start``, ``clock_stop`` and ``mdde_dc`` were run on the bridge schematic
+at the four ``bridge_ci`` corners and at nine corners (``doc/bridge.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 27 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - C1
+     - After the clock stops at VRECT = 3 V, the last pulse leaves switch A on,
+       its gate 2.0 to 2.3 V above VP, until its boot capacitor has run down
+       (about 2.5 ms), and then the gate floats 0.7 to 0.8 V above VP as VP
+       falls. Switch B does the same half a period later. The switches pass up
+       to 270 uA through the inductor and the other switch's junction, so
+       \|VP - VN\| never reaches VRECT after the stop. A start from 4.6 V
+       resets the gate at the end of the pulse, but the boot capacitor still
+       runs down within 0.5 ms while its terminal sits high.
+     - critical
+     - The flip network must reset each gate at the end of its pulse and hold it
+       within 0.3 V of its source with the clock stopped at every VRECT_A from
+       0 to 5.1 V, as V4 already asks, without relying on a boot charge that
+       runs down while the terminal sits high. This goes to the flip network
+       study.
+     - ``reverse_charge_no_clock`` on the bridge, listed with its figures
+       (met at 3 of 9 corners on the schematic), and ``flip_once`` with its
+       ``off_gate_v`` row once the flip network is built.
+   * - C2
+     - F4's estimate of 2.4% for a release 5 mV late does not hold for this
+       element. By hand, a release 1.5 mV into reverse with the main at about
+       85 ohm (50 mV at 600 uA) lets about 17 uA flow back for about 20 us at
+       each zero crossing of Ip, about 0.2 nC, or 0.04% of the forward charge
+       per cycle. The run showed no rise at all (0.0828% against 0.0838% with
+       the switches held off), which the estimate does not explain, and it was
+       not looked into further.
+     - minor
+     - None. The release is not moved to make the patch fail. The patch stays,
+       and its fault entry, when it comes with the layout, is a listed miss with
+       this calculation.
+     - ``tests/faults/release_trip_reverse.patch`` through ``clock_stop`` at
+       tt 27 C, with and without the switch gates held.
 
 Retired rows
 ------------
