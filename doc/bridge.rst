@@ -143,6 +143,181 @@ A per-cycle reading that fails is printed as not measured, and the worst figures
 print no number for a run that stopped early or has no whole cycle after the
 first. ``tests/operate.test`` holds these rules on made-up waveforms.
 
+Junction devices at the pins
+----------------------------
+
+Magic's extraction leaves out the vertical PNP under every p+ diffusion in an
+n-well and the diode from each deep n-well to the substrate, so every bridge bench
+includes ``benches/bridge_parasitics.inc``. ``scripts/bridge_parasitics.tcl``
+generates it in Magic, and ``make`` runs it whenever a cell schematic, the library
+or the P-type element's layout changes. The include says so in its first line, and
+``tests/parasitics.test`` compares it with a fresh run.
+
+The PNPs come from the written junction areas of the schematic. The script
+flattens ``cells/mdde_bridge.spice`` and takes every thick-oxide PMOS drain or
+source on VP, VN, VRECT_P, VRECT_N or VRECT_A whose well is another net, with the
+well as the base and the substrate as the collector. Each group of one element's
+diffusions on one emitter over one base becomes one instance of the kit's
+``pnp_05v5`` at 11.56 um2, with a fractional ``m`` equal to its area over that.
+A well that is an inner net must be named in the script's table with the pin that
+stands for it, or the script stops.
+
+.. list-table::
+   :header-rows: 1
+
+   * - emitter, base
+     - diffusions of each P-type element
+     - area (um2)
+     - m
+   * - X, VRECT
+     - main drain (in the switched well, taken at VRECT, where it sits while the
+       main conducts) and the well switch's source
+     - 8.685
+     - 0.7513
+   * - X, VRECT_A
+     - sources of the set and release comparators
+     - 4.082
+     - 0.3531
+   * - VRECT, VRECT_A
+     - source of the sense reference
+     - 5.059
+     - 0.4376
+
+The boot chargers' sources on VRECT_A sit in the boot node's well, which no pin
+reaches, and are left out, because the boot node rides at or above VRECT_A once
+its capacitor is charged.
+
+The deep n-wells are those drawn or planned. Each P-type element's cold-start
+junction has a deep n-well of 17.49 um by 16.94 um (296.3 um2, 68.9 um of
+perimeter) on its terminal, read from ``build/mag/mdde_p.mag``. Each flip switch
+sits in an isolated p-well on its own terminal, which is not laid out yet. Its
+deep n-well is estimated as the bounding box of ``lieflip::power_switch`` for the
+bridge's switch (32.51 um by 40.39 um) grown by the rings that
+``lieflip::isolation_boxes`` places around the cold-start junction, which gives
+38.53 um by 46.41 um (1788 um2, 169.9 um of perimeter). Each diode hangs on
+1 ohm for the well's spreading resistance. The areas were checked by hand
+against ``cells/mdde_p.spice`` and the drawn rectangle.
+
+Cold start
+----------
+
+``benches/cold_start.sp`` charges CL from 0 V with Ip = 600 uA and no flip clock
+(its first edge lies after the end of the run), at the row's loads of 10 and
+200 kohm, and stops at the first crossing of 1 V or after 25 cycles. It prints
+``cycles_to_1v``, the time of that crossing over the period. Without VRECT_A the
+elements hold their mains off, and each terminal conducts through the cold-start
+junction of its element, an n+ drain in an isolated p-well that cannot inject.
+
+VRECT reaches 1 V within the first cycle at every corner (see Results). At
+ss -40 C and 10 kohm it took 0.8986 cycles with the include and 0.9033 cycles
+without it (``signoff sim`` with a copy of the bench without the include, run of
+2026-12-21). A run that routed each PNP's collector through an ammeter found
+0.63 nC sent to the substrate against 1.22 uC through the P-type elements' rails
+up to the crossing, 0.05%. The drawn cold-start junction therefore carries the
+current that finding R6 of the design review feared the main's p+ drain would
+inject into the substrate.
+
+Clock stop
+----------
+
+``benches/clock_stop.sp`` starts settled at VRECT = 3 V just before the flip that
+raises VP, at 600 uA and 20 kohm, runs that last flip, and then gives no clock.
+The flip that would have lowered VP half a period later is the first one missed,
+and the bench prints ``reverse_charge_pct``, the reverse charge of the four
+elements over their forward charge in the whole cycles after it (one by default),
+with each element's reverse charge, the forward charge and VRECT at the stop and at
+the end. It prints no ratio when no forward charge flowed.
+
+On the bridge the row fails (see Results), and the elements are not the cause.
+A run of the deck at tt 27 C with its waves written showed the following.
+
+* After the last pulse, switch A's gate stayed 2.0 to 2.3 V above VP, on the
+  boot capacitor's charge, instead of being reset. The same run started from
+  4.6 V reset the gate at the end of the pulse.
+* The boot capacitor ran down while VP sat high, within about 2.5 ms at 3 V and
+  0.5 ms at 4.6 V. Its gate hold then had no supply, and as VP fell by 3 V over
+  the next half cycle the gate stayed 0.7 to 0.8 V above it. Switch B did the
+  same half a period later.
+* A switch at that gate voltage passed up to 270 uA through the inductor and the
+  other switch's drain junction, so \|VP - VN\| never reached VRECT after the
+  stop. The elements passed 0.01 uC forward in the cycle after the stop at
+  tt 27 C and none at ss 125 C, against about 1 uC with the switches held off,
+  so the ratio has no meaning there.
+
+The same bench on a copy of the bridge in which an ideal conductance held each
+switch's gate at its source from 5 us after the last pulse gave 0.081% to 0.108%
+at the four ``bridge_ci`` corners. The elements release on their own reversal,
+and most of their reverse charge is the sense circuit's quiescent current drawn
+from the rail through the ammeter (about 58 nA for a P-type element and 26 nA
+for an N-type). The drivers' off state is a case for the flip network study (V4
+and C1 in ``doc/design_review.rst``).
+
+Sensing at the terminals
+------------------------
+
+``benches/mdde_dc.sp`` drives the bridge's terminals with ideal sources and reads
+only their currents. With VRECT_A and both rails at 0 V the mains are held off,
+and a DC sweep of each terminal above VRECT and below ground reads the voltage at
+which the junctions in parallel with that element (the cold-start junction, the
+main's drain, the deep n-wells and the PNPs) pass 600 uA. With the supply up, a
+transient ramps one element of each terminal at a time, the P-type on VP and
+the N-type on VN first, then the other two. Each ramp rises slowly from 60 mV to
+450 mV forward, falls in 2 us to 30 mV and crosses zero slowly, as in the
+elements' own bench ``element_dc``. The element turns on where its terminal
+current first reaches a tenth of 600 uA, its drop is read at 600 uA on the fall,
+and it releases where the current last falls below a hundredth of 600 uA.
+``sense_margin_mv`` is the smallest junction drop less turn-on voltage over the
+four elements.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``junction_EL_mv``
+     - forward drop of the junctions in parallel with element EL (pp, nn, np, pn)
+       at 600 uA, supply off
+   * - ``on_EL_mv``, ``drop_EL_mv``, ``release_EL_mv``
+     - turn-on, drop at 600 uA and release of each element, forward positive
+   * - ``sense_margin_EL_mv``, ``sense_margin_mv``
+     - junction drop less turn-on, for each element and the smallest
+
+The bench was compared once with the design study's bench
+(``benches/mdde_study_dc.sp``, run by hand with sign-off's model header, run of
+2026-12-21), which reads the elements' gates and sweeps its own junctions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - study: on, N / P (mV)
+     - bridge: on, N / P (mV)
+     - study: smallest junction (mV)
+     - bridge: smallest junction (mV)
+     - study margin (mV)
+     - bridge margin (mV)
+   * - tt 27 C
+     - 171.4 / 172.8
+     - 174.1 to 174.5 / 173.8 to 177.5
+     - 607.2 (deep n-well)
+     - 603.9 (N side)
+     - 435.9
+     - 429.3
+   * - ss 125 C
+     - 222.8 / 195.4
+     - 226.1 to 226.3 / 197.9 to 198.3
+     - 370.7 (deep n-well)
+     - 390.7 (N side)
+     - 147.9
+     - 164.4
+
+The turn-on voltages agree within 5 mV. The junction side differs because the
+study's deep n-well diode is a 3600 um2 well alone, while the bridge's N side is
+the switch's and the cold-start junction's wells (2084 um2 together) in parallel
+with the element's own junctions. By the diode law the smaller area adds
+kT/q ln(3600 / 2084), 18.8 mV at 125 C, which accounts for the 20 mV at ss 125 C.
+
+
 Switch size
 -----------
 
@@ -290,6 +465,14 @@ reaches 7.0 to 7.1 V in the run.
      - 4.93
      - 6.07
 
+The table predates the generated ``benches/bridge_parasitics.inc``, whose PNPs
+and switch wells are smaller than those of the hand-written include before it.
+``bridge_ci`` with the generated include (run of 2026-12-21) gave the drop,
+reverse charge, Vf1, Vf2 and VRECT of the table at its four corners to the
+table's last digit, and the asymmetry within 0.02 points.
+The sense supply moved at 200 kohm, most at ss -40 C (7.55 uA against
+5.83 uA), still inside its 10 uA row.
+
 Each of the two cycles gave the same asymmetry, so the worst over the cycles after
 the first equals the last. The 40 mismatch samples at tt 27 C gave asymmetries
 from 0.18% to 3.00%. ``bridge_ci`` gave the same figures at its four corners.
@@ -297,6 +480,85 @@ Every row of the table meets its limit on the schematic: the drop at most 360 mV
 the reverse charge under 1%, the asymmetry at most 10% and the sense supply at
 most 10 uA. ``vrect_peak`` fails (6.97 to 7.13 V at 200 kohm) until the clamp is
 built, and ``oxide_stress`` waits for its post script.
+
+The rows of the cold start, the clock stop and the sense margin were run on the
+schematic at nine corners (``signoff sim`` on ``bridge_schematic``, runs of
+2026-12-21), and ``bridge_ci`` gave the same figures at its four corners. The
+cold start is given at 10 / 200 kohm. The sense margin and drop are those of
+``mdde_dc``, the least margin over the four elements and the largest drop. The
+clock-stop figure is the reverse charge over the forward charge in the cycle
+after the stop, with the forward charge beside it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cold start (cycles)
+     - sense margin (mV)
+     - drop at 600 uA (mV)
+     - clock stop (%)
+     - forward charge after the stop (uC)
+   * - tt -40 C
+     - 0.892 / 0.813
+     - 596.5
+     - 43.3
+     - 0.444
+     - 0.203
+   * - tt 27 C
+     - 0.869 / 0.794
+     - 429.3
+     - 52.7
+     - 8.47
+     - 0.0099
+   * - tt 125 C
+     - 0.827 / 0.762
+     - 171.0
+     - 68.9
+     - not measured
+     - 0
+   * - ss -40 C
+     - 0.899 / 0.817
+     - 593.4
+     - 46.4
+     - 2966
+     - 0.00003
+   * - ss 27 C
+     - 0.883 / 0.800
+     - 424.3
+     - 57.0
+     - 1125
+     - 0.00007
+   * - ss 125 C
+     - 0.834 / 0.764
+     - 164.4
+     - 75.6
+     - not measured
+     - 0
+   * - ff -40 C
+     - 0.887 / 0.811
+     - 601.3
+     - 42.0
+     - 0.098
+     - 0.965
+   * - ff 27 C
+     - 0.862 / 0.789
+     - 437.5
+     - 50.8
+     - 0.313
+     - 0.274
+   * - ff 125 C
+     - 0.829 / 0.763
+     - 179.9
+     - 66.2
+     - 15276
+     - 0.000007
+
+The cold start meets its row of at most 20 cycles and the sense margin its row
+of at least 100 mV at every corner. The least margin is that of the N side of
+each terminal at 125 C, where the terminal's junctions pass 600 uA at 390.5 to
+390.7 mV and the elements turn on at 210 to 226 mV. The clock-stop row is met
+only at the three corners where the switches leaked least, and fails elsewhere
+for the reason given under Clock stop.
 
 The gate of the conducting switch stays high through each flip. The bridge study
 read the saved waveforms of the last cycle at 20 kohm: while the inductor carried
@@ -474,6 +736,32 @@ ss 125 C, so trtol 1 stays, at about 40% more run time. The fine gear and
 trapezoidal runs agree within 0.07 uA of supply and 0.2 mV of Vf at every
 point, so the fine reference does not depend on the method.
 
+The benches of the cold start, the clock stop and the sense margin were compared
+in the same way at the four ``bridge_ci`` corners (runs of 2026-12-21).
+
+* ``cold_start`` runs the trapezoidal rule at a maximum step of 20 us with a
+  charge tolerance of 1 pC. Runs at 2 us gave ``cycles_to_1v`` within 0.0002
+  cycles at both loads. With gear, or with the default charge tolerance, runs at
+  1 and 0.5 us stopped with 'timestep too small' on a deep n-well diode as its
+  terminal passed about 0.33 V below ground, at ss -40 C and once at tt 27 C,
+  and at 0.5 us one run at ss -40 C still does with the bench's settings. The
+  same runs with the diodes' perimeter at zero went through, so the trouble lies
+  in the sidewall part of the kit's diode model.
+* ``clock_stop`` runs as ``operate`` does (gear at 1 us, trtol 1). On the copy
+  with the switch gates held, runs at 0.1 us agreed within 0.0002 percentage
+  points of reverse charge and 0.5 mV of VRECT. On the bridge itself the
+  forward charge after the stop is near zero, so the ratio moves with it (8.47%
+  against 7.31% at tt 27 C), while the reverse charge agreed within 0.001 nC and
+  VRECT within 1 mV.
+* ``mdde_dc`` runs gear at a maximum step of 0.5 us, with steps near 5 ns
+  around each reset and the end of each fall. Runs at 0.05 us gave the sense
+  margin within 0.06 mV at tt 27 C, ss 125 C and ff 125 C. At ss -40 C the
+  0.05 us run stopped with 'timestep too small' on switch B's deep n-well diode,
+  and a run at 0.1 us agreed within 0.01 mV. With the trapezoidal rule, which
+  ``element_dc`` uses, the latch of the P-type element on VN set itself at
+  ss 125 C as its reset let go at the start of the second phase, with no set
+  input, and the element read a turn-on of 64 mV.
+
 Oxide stress
 ------------
 
@@ -569,28 +857,54 @@ counts the runs of each configuration that runs the bridge, from the runs of
      - runs per sign-off
      - seconds per run
      - core-minutes
-     - time of the configuration
    * - ``bridge_ci``
      - ``make check``, CI
      - ``operate``
      - 22: 4 corners at 10, 20 and 200 kohm, and 10 samples
-     - 103
-     - 38
-     - 1149 s on two cores
+     - 115 to 201, mean 158
+     - 58
+   * - ``bridge_ci``
+     - ``make check``, CI
+     - ``cold_start``
+     - 8: 4 corners at 10 and 200 kohm
+     - 4 to 6
+     - 0.7
+   * - ``bridge_ci``
+     - ``make check``, CI
+     - ``clock_stop``
+     - 4: 4 corners at 20 kohm
+     - 39 to 63
+     - 3.4
+   * - ``bridge_ci``
+     - ``make check``, CI
+     - ``mdde_dc``
+     - 4: 4 corners
+     - 48 to 101
+     - 5.3
    * - ``bridge_schematic``
      - ``make signoff-full``
      - ``operate``
      - 67: 9 corners at 10, 20 and 200 kohm, and 40 samples
      - 179
      - 200
-     - 2057 s on six cores, beside a CI run on the other two
+   * - ``bridge_schematic``
+     - ``make signoff-full``
+     - ``cold_start``, ``clock_stop``, ``mdde_dc``
+     - 18, 9 and 9
+     - 7, 91 and 111, with seven at a time on eight cores
+     - 32
    * - ``bridge``
      - ``make signoff-full``
      - none until the bridge is laid out
      - 0
      - none
      - 0
-     - under 1 s
+
+The ``bridge_ci`` figures come from the ``.ci/run`` of 2026-12-21 at e447d47,
+whose ``bridge_ci`` took 2073 s on two cores. The ``operate`` figures of
+``bridge_schematic`` come from its run before bridge step 2, which took 2057 s on
+six cores beside a CI run on the other two, and the new benches of that view were
+run bench by bench with ``signoff sim`` (runs of 2026-12-21).
 
 ``.ci/run`` on a clean clone with an empty HOME, held to two cores, ran
 ``make check`` in 1237 s (run of 2026-12-21 at fe85d28), of which ``bridge_ci``
@@ -601,10 +915,12 @@ other six cores took 1662 s. A run on 2026-12-21 after the element layouts took
 sizes of the sense comparators' reference and release devices, and a run of
 ``operate`` at tt 27 C and 20 kohm with the new and with the former sizes took
 140 s and 141 s on one core each, side by side, so the change does not account
-for the longer runs. The plan gives
-``bridge_ci`` 35 minutes on two cores, and bridge steps 2 to 4 add their benches
-to it. The extracted bridge will be slower than the schematic by an amount that
-only its first run shows. If ``bridge_ci`` passes 35 minutes, the next lever is
+for the longer runs. With the benches of bridge step 2, ``.ci/run`` on a clean
+clone at e447d47 took 2576 s, of which ``bridge_ci`` took 2073 s and the
+elements 336 s. The plan gives ``bridge_ci`` 35 minutes on two cores, so it is
+now at its share, and bridge steps 3 and 4 add their benches to it. The
+extracted bridge will be slower than the schematic by an amount that only its
+first run shows. If ``bridge_ci`` passes 35 minutes, the next lever is
 the run time of the elements' sense circuits, not the step.
 
 Open points
@@ -624,11 +940,28 @@ Open points
   with any step or method tried.
 * With trtol 1 or the gear method, the low-supply runs stop with 'timestep too
   small' on the deep n-well diode of switch B, which hangs on 1 ohm. The cold
-  start, clock stop and start-up benches of bridge steps 2 and 3 run near that
-  state, so their step must be chosen by the same comparison.
+  start showed the same as a terminal passed about 0.33 V below ground at
+  -40 C, and the trouble lies in the sidewall part of the kit's diode model
+  (Time step). ``cold_start`` steps over it with the trapezoidal rule and a
+  charge tolerance of 1 pC, but a run at 0.5 us still stops at ss -40 C. The
+  start-up bench of bridge step 3 charges from 0 V through the same state.
 * The operating point leaves the state of each driver's gate open, so the bench
   resets both drivers with a falling clock edge before it joins the inductor. A
   run that started from 5.0 V at 200 kohm stopped with 'timestep too small'
   within 0.2 us at ss -40 C, so the bench starts loads above 50 kohm from 4.8 V.
-* The clock-stop and cold-start benches come with bridge step 2, so a stopped
-  clock has not been run on the bridge yet.
+* After the clock stops, the flip drivers do not hold their switches off
+  (Clock stop, and C1 in ``doc/design_review.rst``), so
+  ``reverse_charge_no_clock`` fails at six of the nine corners on the schematic
+  and stays in ``signoff/pending`` with its figures. The fix belongs to the flip
+  network study.
+* ``tests/faults/release_trip_reverse.patch``, the test patch of finding F4,
+  does not fail the clock-stop row: with the switch gates held it reads 0.0828%
+  against 0.0838% at tt 27 C (C2). Its fault entry comes with the bridge layout
+  and is expected to stay a listed miss.
+* The flip switches' deep n-wells in ``benches/bridge_parasitics.inc`` are
+  estimates until the flip network is laid out, and the bridge study's switch
+  size sweep keeps the 1000 um switch's wells at 500 and 2000 um.
+* ``benches/element_dc.sp`` of the element sign-off keeps its own PNPs and deep
+  n-well diodes, written by hand and larger than those of the generated include
+  (3 units of PNP on the main's drain, 3600 um2 of deep n-well), so its
+  junction drops differ from those of ``mdde_dc`` on the bridge.

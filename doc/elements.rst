@@ -394,13 +394,16 @@ Open points
 - The bench reads the deep n-well of the flip switch on each terminal, as the row
   asks. In the bridge the N-type's terminal also carries the isolated p-well of
   the P-type's cold-start junction (about 400 um2 of deep n-well), which would
-  lower the N-type junction figure by about 3 to 4 mV. Bridge step 2 reads the
-  margin on the bridge itself.
+  lower the N-type junction figure by about 3 to 4 mV. ``mdde_dc`` reads the
+  margin on the bridge itself, with every junction of each terminal, and its
+  least margin on the schematic is 164.4 mV at ss 125 C (see "Sensing at the
+  terminals" in the bridge guide).
 - The latch upset that this bench guards against by its step windows and
   ``chgtol`` may also reach ``benches/operate.sp``, which uses gear at ``abstol``
   1e-10 and the default ``chgtol``. Its step comparison (see "Time step" in the
   bridge guide) agreed at 16 points, but no run there looked for a single upset
-  run. It stays open for bridge step 2.
+  run, and bridge step 2 did not either. It stays open. ``mdde_dc`` on the
+  bridge met such an upset under the trapezoidal rule and runs gear.
 - ``benches/mdde_study_dc.sp`` of the design study still wires its deep n-well diode
   straight to its ammeter, so its ``deep_nwell_mv`` and the study's margins at
   125 C that rest on it read off by up to 18 mV.
