@@ -660,11 +660,16 @@ at the four ``bridge_ci`` corners and at nine corners (``doc/bridge.rst``).
    * - C2
      - F4's estimate of 2.4% for a release 5 mV late does not hold for this
        element. By hand, a release 1.5 mV into reverse with the main at about
-       85 ohm (50 mV at 600 uA) lets about 17 uA flow back for about 20 us at
-       each zero crossing of Ip, about 0.2 nC, or 0.04% of the forward charge
-       per cycle. The run showed no rise at all (0.0828% against 0.0838% with
-       the switches held off), which the estimate does not explain, and it was
-       not looked into further.
+       85 ohm (50 mV at 600 uA) would let about 17 uA flow back at each zero
+       crossing of the element's current, about 0.2 nC, or 0.04% of the forward
+       charge per cycle. The run showed no rise at all (0.0828% against 0.0838%
+       with the switches held off). Its waves at tt 27 C show why. At the first
+       zero crossing after the stop the P-type element on VP released at
+       +5.7 mV without the patch and at +0.7 mV with it, 65 us later, still
+       with 6.5 uA flowing forward, and at most 0.44 uA flowed back afterwards.
+       On that slow fall each element trips about 2 mV further forward than
+       ``element_dc`` reads on its own ramp (+3.7 and -1.3 mV), so the
+       patched trip still lies on the forward side.
      - minor
      - None. The release is not moved to make the patch fail. The patch stays,
        and its fault entry, when it comes with the layout, is a listed miss with
