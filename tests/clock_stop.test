@@ -1,6 +1,7 @@
 # Clock stop bench figure tests
 
 package require tcltest
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 namespace eval clock_stop_test {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -12,28 +13,14 @@ namespace eval clock_stop_test {
 }
 source [file join $clock_stop_test::root scripts mdde_study.tcl]
 
-# lines of the clock stop bench's control block from one comment to the next
-proc clock_stop_test::part {what first_mark last_mark} {
-    variable root
-    set channel [open [file join $root benches clock_stop.sp]]
-    set deck [read $channel]
-    close $channel
-    set first [string first $first_mark $deck]
-    set last [string first $last_mark $deck]
-    if {$first < 0 || $last < $first} {
-        error "clock_stop.test: the $what is not in clock_stop.sp"
-    }
-    return [string range $deck $first [expr {$last - 1}]]
-}
-
 # timing and tran of the control block
 proc clock_stop_test::timing {} {
-    return [part "timing of the run" "* run from the last flip" "* split each rail current"]
+    return [bench_part clock_stop "* run from the last flip" "* split each rail current"]
 }
 
 # figure section of the control block
 proc clock_stop_test::section {} {
-    return [part "figure section" "* split each rail current" ".endc"]
+    return [bench_part clock_stop "* split each rail current" ".endc"]
 }
 
 # PWL source of points

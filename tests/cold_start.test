@@ -1,6 +1,7 @@
 # Cold start bench figure tests
 
 package require tcltest
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 namespace eval cold_start_test {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -14,16 +15,7 @@ source [file join $cold_start_test::root scripts mdde_study.tcl]
 
 # run and figure part of the cold start bench's control block
 proc cold_start_test::section {} {
-    variable root
-    set channel [open [file join $root benches cold_start.sp]]
-    set deck [read $channel]
-    close $channel
-    set first [string first "* charge CL from 0 V" $deck]
-    set last [string first ".endc" $deck]
-    if {$first < 0 || $last < $first} {
-        error "cold_start.test: the run and figure part is not in cold_start.sp"
-    }
-    return [string range $deck $first [expr {$last - 1}]]
+    return [bench_part cold_start "* charge CL from 0 V" ".endc"]
 }
 
 # PWL source of points, each pair a time in ms and a voltage
@@ -85,6 +77,10 @@ tcltest::test cold_start-1.0 {the run and figure part is found in the deck} -bod
     set section [cold_start_test::section]
     list [string match "*stop when v(vrect) > 1*" $section] [string match "*cycles_to_1v*" $section]
 } -result {1 1}
+
+tcltest::test cold_start-1.3 {a mark that the deck does not hold stops the cut} -body {
+    bench_part cold_start "* charge CL from 0 V" "* no such mark"
+} -returnCodes error -result {cold_start.sp holds no part from "* charge CL from 0 V" to "* no such mark"}
 
 tcltest::test cold_start-1.1 {a crossing at 37.5 ms reads as 7.5 cycles of 200 Hz} -body {
     cold_start_test::cycles [cold_start_test::run "a ramp through 1 V at 37.5 ms" {0 0 60 1.6 125 1.6}]

@@ -64,3 +64,20 @@ proc drc_errors {cell} {
     }
     return "$count errors: [join [lrange $reasons 0 4] {; }]"
 }
+
+# text of a bench deck from one mark to the next, as the bench tests run it
+namespace eval bench_part {
+    variable benches [file normalize [file join [file dirname [info script]] .. benches]]
+}
+proc bench_part {bench first_mark last_mark} {
+    set path [file join $bench_part::benches $bench.sp]
+    set channel [open $path]
+    set deck [read $channel]
+    close $channel
+    set first [string first $first_mark $deck]
+    set last [string first $last_mark $deck]
+    if {$first < 0 || $last < $first} {
+        error "$bench.sp holds no part from \"$first_mark\" to \"$last_mark\""
+    }
+    return [string range $deck $first [expr {$last - 1}]]
+}

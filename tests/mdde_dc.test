@@ -1,6 +1,7 @@
 # MDDE terminal bench figure tests
 
 package require tcltest
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 namespace eval mdde_dc_test {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -30,16 +31,7 @@ source [file join $mdde_dc_test::root scripts mdde_study.tcl]
 
 # sweeps, ramp and figure part of the bench's control block
 proc mdde_dc_test::section {} {
-    variable root
-    set channel [open [file join $root benches mdde_dc.sp]]
-    set deck [read $channel]
-    close $channel
-    set first [string first "* sweep the junctions on each terminal" $deck]
-    set last [string first ".endc" $deck]
-    if {$first < 0 || $last < $first} {
-        error "mdde_dc.test: the sweeps and figures are not in mdde_dc.sp"
-    }
-    return [string range $deck $first [expr {$last - 1}]]
+    return [bench_part mdde_dc "* sweep the junctions on each terminal" ".endc"]
 }
 
 # PWL source of points, each pair a time in us and a value

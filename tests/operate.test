@@ -1,6 +1,7 @@
 # Operating bench figure tests
 
 package require tcltest
+source [file join [file dirname [file normalize [info script]]] helpers.tcl]
 
 namespace eval operate_test {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -12,28 +13,14 @@ namespace eval operate_test {
 }
 source [file join $operate_test::root scripts mdde_study.tcl]
 
-# lines of the operating bench's control block from one comment to the next
-proc operate_test::part {what first_mark last_mark} {
-    variable root
-    set channel [open [file join $root benches operate.sp]]
-    set deck [read $channel]
-    close $channel
-    set first [string first $first_mark $deck]
-    set last [string first $last_mark $deck]
-    if {$first < 0 || $last < $first} {
-        error "operate.test: the $what is not in operate.sp"
-    }
-    return [string range $deck $first [expr {$last - 1}]]
-}
-
 # timing and tran of the operating bench's control block
 proc operate_test::timing {} {
-    return [part "timing of the run" "* run whole cycles" "* split each rail current"]
+    return [bench_part operate "* run whole cycles" "* split each rail current"]
 }
 
 # figure section of the operating bench's control block
 proc operate_test::section {} {
-    return [part "figure section" "* split each rail current" "* keep the waveforms"]
+    return [bench_part operate "* split each rail current" "* keep the waveforms"]
 }
 
 # time at an offset into a cycle
