@@ -17,6 +17,22 @@ Cpad_p vp 0 {cpad}
 Cpad_n vn 0 {cpad}
 .ends xducer
 
+* model the same transducer with its current at dip_ip from dip_from to dip_to
+*
+* Give both times as whole cycles from delay. The second source then takes
+* ip - dip_ip off the first one from dip_from on, and the third puts it back
+* from dip_to on, so the amplitude changes at a zero crossing and the current
+* stays continuous.
+.subckt xducer_dip vp vn ip={ip} fp={fp} cp={cp} rp={rp} cpad=10p delay=0 dip_ip=20u dip_from=0 dip_to=0
+Ip vn vp sin(0 {ip} {fp} {delay})
+Icut vp vn sin(0 {ip - dip_ip} {fp} {dip_from})
+Iback vn vp sin(0 {ip - dip_ip} {fp} {dip_to})
+Cp vp vn {cp}
+Rp vp vn {rp}
+Cpad_p vp 0 {cpad}
+Cpad_n vn 0 {cpad}
+.ends xducer_dip
+
 * place the flip inductor between LX and LY
 .subckt flip_inductor lx ly lflip={lflip} resr={resr}
 Lflip lx series {lflip}
