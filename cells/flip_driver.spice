@@ -53,7 +53,8 @@ XRO G RS S S sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 ad=1.14 as=1.14 pd=8.57 ps=8
 * capacitor, and in the end from S. A long set device holds the set current to
 * a few uA without the bias, which does not run at 1.3 V of VRECT_A, and the
 * reset pulse, which comes while S is free of its element, is held to the
-* charge that 2 pF takes up.
+* charge that 2 pF takes up. The clock empties that capacitor during each
+* pulse, so the reset does not wait for the bias either.
 XRD CLK D VSUB sky130_fd_pr__res_xhigh_po_0p35 L=120
 XCD VSUB D VSUB VSUB sky130_fd_pr__nfet_g5v0d10v5 W=20 L=20 m=2 ad=5.7 as=5.7 pd=40.57 ps=40.57
 XSP SP D CLK CLK sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
@@ -65,17 +66,25 @@ XRH RP NB VSUB VSUB sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=16 ad=0.1197 as=0.1197
 XSI SC SP VSUB VSUB sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRI RC RP CR VSUB sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XCR CR VSUB sky130_fd_pr__cap_mim_m3_1 W=32 L=32
-XBR CR NB VSUB VSUB sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=16 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XBR CR CLK VSUB VSUB sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=16 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 * cascodes into the boot domain
 *
-* Their gates sit at VRECT_A, so no device between the ground and boot domains
-* sees more than the boot node's height above VRECT_A. Between pulses a weak
-* pull-up holds each cascode's source at VRECT_A, which turns the cascode off,
-* where a floating source drifted above 10 V in the transient. The pull-up's
-* gate sits on NB rather than ground, because the clock edge kicks the source
-* up to 0.9 V above VRECT_A through the pulse device's gate.
+* Their gates sit at VRECT_A or above, so no device between the ground and boot
+* domains sees more than the boot node's height above VRECT_A. Between pulses a
+* weak pull-up holds each cascode's source at VRECT_A, which turns the cascode
+* off, where a floating source drifted above 10 V in the transient. The
+* pull-up's gate sits on NB rather than ground, because the clock edge kicks
+* the source up to 0.9 V above VRECT_A through the pulse device's gate.
 XSC Z VRECT_A SC VSUB sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.285 as=0.285 pd=2.57 ps=2.57
-XRC W VRECT_A RC VSUB sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.285 as=0.285 pd=2.57 ps=2.57
+XRC W CG RC VSUB sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 ad=0.285 as=0.285 pd=2.57 ps=2.57
 XSU SC NB VRECT_A VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 XRU RC NB VRECT_A VRECT_A sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=20 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+* reset cascode gate at the higher of VRECT_A and D
+*
+* The reset then passes its current at any VRECT_A, down to 0 V, where a gate
+* at VRECT_A alone would leave the switch on after a pulse that the set still
+* drove. D is at the full clock level during the reset pulse, and the boot node
+* is low whenever VRECT_A is, so the cascode stays inside its rating.
+XGA CG D VRECT_A CG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+XGD CG VRECT_A D CG sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 .ends

@@ -16,6 +16,8 @@ namespace eval parasitics {
         {The main's well sits at VRECT while the main conducts, which is when its p+ drain on X is forward biased.}
         flip_driver BOOT {left out}
         {BOOT is charged to VRECT_A through XCF and rides above it with S, so this junction is at zero or reverse bias once the boot capacitor is charged, and S as its base would forward bias it whenever S is low.}
+        flip_driver CG {left out}
+        {CG is the higher of VRECT_A and the delayed clock through XGA and XGD, and it carries only the reset cascode's gate, so this junction is at zero or reverse bias.}
     }
 
     # elements whose layout holds a deep n-well tied to one port: subcircuit, port, cell
