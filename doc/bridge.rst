@@ -63,13 +63,16 @@ source S and whose supply is a boot node BOOT on a 25 pF MIM capacitor.
   and it rises with S as the flip lifts S.
 * A current mirror of about a hundred to one sets the gate from the boot node, and
   a second mirror drives a pull-down that resets it. Each mirror's input current
-  comes from the ground domain through an NMOS cascode whose gate sits at VRECT_A,
-  so no device between the domains sees more than BOOT - VRECT_A.
+  comes from the ground domain through an NMOS cascode. The set cascode's gate
+  sits at VRECT_A. The reset cascode's gate sits at the higher of VRECT_A and the
+  delayed clock, which two small PMOS select, so the reset acts at any VRECT_A
+  down to 0 V. No device between the domains sees more than BOOT - VRECT_A.
 * The set pulse is the clock while a copy delayed by about 1.5 us is still low,
   and the reset pulse is the delayed copy while the clock is already low. Each is
   made by an inverter that the other signal supplies, so neither depends on
   VRECT_A. The set current comes from a long device at a few uA, and the reset
-  charge is held to what 2 pF takes up.
+  charge is held to what 2 pF takes up. The clock empties that capacitor during
+  each pulse, so the reset does not wait for the bias either.
 
 The transducer floats. Its common mode is held only by about 10 pF from each
 terminal to ground, so any charge that the drivers exchange with a terminal during
@@ -84,9 +87,8 @@ without a clock at 125 C. The design of ``cells/flip_driver.spice`` avoids both.
 At 1.3 V of VRECT_A at ss -40 C, the case of finding T2 of the design review, the
 drivers still turn their switches on, because the set path needs only one
 threshold: the set current comes from the clock's own level, and the boot node
-charges through one PMOS whose gate the flag pulls down to S. They do not hold
-the off state there, and the flip network gains nothing from its flips at that
-voltage (see Low supply).
+charges through one PMOS whose gate the flag pulls down to S. The flip network
+gains nothing from its flips at that voltage (see Low supply).
 
 Running the bench
 -----------------
@@ -228,29 +230,187 @@ elements over their forward charge in the whole cycles after it (one by default)
 with each element's reverse charge, the forward charge and VRECT at the stop and at
 the end. It prints no ratio when no forward charge flowed.
 
-On the bridge the row fails (see Results), and the elements are not the cause.
-A run of the deck at tt 27 C with its waves written showed the following.
+On the bridge the row fails at six of the nine corners (see Results), and the
+elements are not the cause. Once a boot capacitor has run down below about 1 V
+while its terminal sits high, the 10 Gohm that the bench's ``option rshunt``
+puts from every node to ground draws current at the driver's set mirror input,
+and the mirror multiplies it about a hundred times into the switch gate. The
+switches then pass current through the inductor, the elements pass almost no
+forward charge after the stop, and the ratio has no meaning there. Without
+``rshunt`` the bench read 0.060% to 0.079% at tt -40 C, tt 125 C and ff 125 C
+under sign-off's settings, and it stopped with 'timestep too small' on a deep
+n-well diode at tt 27 C and ff 27 C (runs of 2026-12-22), so the bench keeps
+``rshunt`` and the row stays listed. A copy of the bridge in which an ideal
+conductance held each switch's gate at its source from 5 us after the last pulse
+gave 0.081% to 0.108% at the four ``bridge_ci`` corners (run of 2026-12-21,
+with the driver before its reset change). Most of the elements' reverse charge
+is then the sense circuit's quiescent current drawn from the rail through the
+ammeter (about 58 nA for a P-type element and 26 nA for an N-type). How much
+leakage at the set mirror's input the off state must withstand is a case for
+the flip network study (V4 and C1 in ``doc/design_review.rst``).
 
-* After the last pulse, switch A's gate stayed 2.0 to 2.3 V above VP, on the
-  boot capacitor's charge, instead of being reset. The same run started from
-  4.6 V reset the gate at the end of the pulse.
-* The boot capacitor ran down while VP sat high, within about 2.5 ms at 3 V and
-  0.5 ms at 4.6 V. Its gate hold then had no supply, and as VP fell by 3 V over
-  the next half cycle the gate stayed 0.7 to 0.8 V above it. Switch B did the
-  same half a period later.
-* A switch at that gate voltage passed up to 270 uA through the inductor and the
-  other switch's drain junction, so \|VP - VN\| never reached VRECT after the
-  stop. The elements passed 0.01 uC forward in the cycle after the stop at
-  tt 27 C and none at ss 125 C, against about 1 uC with the switches held off,
-  so the ratio has no meaning there.
+Dip of the transducer current
+-----------------------------
 
-The same bench on a copy of the bridge in which an ideal conductance held each
-switch's gate at its source from 5 us after the last pulse gave 0.081% to 0.108%
-at the four ``bridge_ci`` corners. The elements release on their own reversal,
-and most of their reverse charge is the sense circuit's quiescent current drawn
-from the rail through the ammeter (about 58 nA for a P-type element and 26 nA
-for an N-type). The drivers' off state is a case for the flip network study (V4
-and C1 in ``doc/design_review.rst``).
+``benches/dip_recovery.sp`` checks that the bridge takes up again after the
+transducer current dips with the clock running. Its clock pulses at every zero
+crossing of Ip through 500 ohm with 20 ns edges, CLK_A at the crossing after
+which Ip flows into VP, and the transducer (``xducer_dip`` in
+``benches/transducer.inc``) steps its amplitude at zero crossings. The bench has
+two forms.
+
+* The short form, which sign-off runs, starts where the dip left the bridge
+  while the driver's reset did not act at low VRECT_A: VRECT at 0.44 V, both
+  terminals just below it, each boot node and gate 1 V above its terminal, and
+  both clocks falling at the start as the last pulses of the dip end. It then
+  runs three cycles at 600 uA and 20 kohm.
+* The whole sequence (``full=1``) starts settled at 4.6 V as ``operate`` does
+  at 20 kohm, runs 2 cycles at 600 uA, 10 at 20 uA and 12 at 600 uA again.
+  It does not start from 0 V, because there the gear method stops in the cold
+  start at -40 C whatever the tolerances, and ``cold_start`` covers that part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``reverse_charge_cycle_N``, ``vrect_cycle_N``
+     - reverse over forward charge of the four elements, and mean VRECT, in the
+       Nth cycle after the return of the current
+   * - ``reverse_charge_pct``, ``vrect_v``
+     - the same for the last cycle, with ``forward_charge_uc`` and
+       ``reverse_charge_uc``
+   * - ``gate_off_v``
+     - largest mean over 100 us of either switch's gate-source voltage outside
+       its pulses, from 5 us after each falling clock edge to the next rising
+       one, over the whole run
+   * - ``vrect_return_v``, ``gate_a_return_v`` and the like
+     - VRECT, VP, VN, and each gate and boot node above its terminal, at the
+       return of the current
+
+The 100 us mean leaves out the kick of a few microseconds that the other
+switch's flip couples into a gate through the switch's own drain (0.39 V at
+most in the short form at tt 27 C), while a gate that rests above its source
+counts whole. ``tests/dip_recovery.test`` holds the figure code on made-up
+waveforms.
+
+The bench integrates with gear at 1 us, at reltol 1e-3 and a voltage tolerance
+of 0.3 mV, and without ``rshunt``. ngspice 45 writes the sidewall charge of a
+diode above half its sidewall potential with the area junction's coefficient,
+so the kit's deep n-well diode steps its charge by a few fC where its terminal
+passes 0.267 V below ground at 27 C (0.324 V at -40 C). A floating terminal
+that settles there stops the run with 'timestep too small', and at reltol 1e-4
+every short form did. ``rshunt`` would set the gates at low boot voltage, as
+under Clock stop.
+
+The short form at tt 27 C and ff 27 C, in the ``bridge_schematic`` run of
+2026-12-22, gives the figures below. Before the driver's reset cascode took its
+gate from the higher of VRECT_A and D, the same bench left both gates 1.00 V above
+their sources, VRECT fell to 0.236 V by the third cycle, and the reverse charge of
+that cycle read 8.19% at tt 27 C and 15.05% at ff 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VRECT, cycles 1 / 2 / 3 (V)
+     - reverse charge, cycles 1 / 2 / 3 (%)
+     - ``gate_off_v`` (V)
+   * - tt 27 C
+     - 1.008 / 2.121 / 2.924
+     - 0.0015 / 0.0048 / 0.0128
+     - 0.0076
+   * - ff 27 C
+     - 1.010 / 2.130 / 2.933
+     - 0.0005 / 0.0054 / 0.0140
+     - 0.0052
+
+The whole sequence was run with ``signoff sim ... --at full=1`` and each corner's
+temperature (runs of 2026-12-22), once with the driver before its reset change
+and once with the driver as committed. The table gives VRECT and the reverse
+charge in the twelfth cycle after the return, and ``gate_off_v`` over the whole
+run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - before: VRECT (V) / reverse charge (%)
+     - before: ``gate_off_v`` (V)
+     - now: VRECT (V) / reverse charge (%)
+     - now: ``gate_off_v`` (V)
+   * - tt -40 C
+     - did not finish within 30 minutes
+     - none
+     - did not finish within 30 minutes
+     - none
+   * - tt 27 C
+     - 0.023 / 16.86
+     - 0.93
+     - 5.332 / 0.05771
+     - 0.34
+   * - tt 125 C
+     - 5.487 / 0.06217
+     - 0.82
+     - 5.492 / 0.06238
+     - 0.50
+   * - ss -40 C
+     - did not finish within 30 minutes
+     - none
+     - stopped with 'timestep too small' at 60.6 ms
+     - none
+   * - ss 27 C
+     - stopped with 'timestep too small' at 0.8 ms
+     - none
+     - stopped with 'timestep too small' at 80.8 ms
+     - none
+   * - ss 125 C
+     - 5.231 / 0.04471
+     - 0.95
+     - 5.495 / 0.05076
+     - 0.54
+   * - ff -40 C
+     - stopped with 'timestep too small' at 60.7 ms
+     - none
+     - did not finish within 30 minutes
+     - none
+   * - ff 27 C
+     - 0.239 / 0.0009417
+     - 0.78
+     - 5.287 / 0.06055
+     - 0.69
+   * - ff 125 C
+     - 5.486 / 0.08267
+     - 0.70
+     - 5.485 / 0.08286
+     - 0.38
+
+The run at ff -40 C with the driver as committed was paused for part of its
+30 minutes to give cores to other runs, and the others that did not finish ran
+their 30 minutes whole.
+
+Where it ran, the whole sequence reads as the short form does. At tt 27 C its
+third cycle after the return gave 2.912 V and 0.0127% against 2.924 V and
+0.0128% in the short form, and before the reset change both stayed stuck (0.221 V
+and 3.36% against 0.236 V and 8.19%). At ff 27 C the whole sequence leaves each
+gate 0.25 to 0.33 V above its terminal at the return, and its third cycle reached
+2.425 V against 2.933 V. Note that the reverse charge alone does not show the
+fault at every corner: before the reset change, VRECT at ff 27 C stayed at
+0.24 V after twelve cycles with a reverse charge of 0.0009%, because almost no
+charge flowed either way, and only ``gate_off_v`` (0.78 V) caught it.
+
+With the driver as committed, the whole sequence still misses 0.3 V of
+``gate_off_v`` during the dip itself. At VRECT_A below about 1 V the boot voltage
+is 0.5 to 1 V, a clock pulse can still set the gate partly, and the driver's half
+latch then rests with the gate up to 0.7 V above its source until VRECT_A rises
+again. The switch then conducts weakly, and the bridge takes up after the
+return at every corner where the run finished (5.29 to 5.50 V). ``dip_gate_off`` holds the short
+form, which starts after the dip, so this case stands under Open points.
+
+The step of the bench was not compared with a run at a tenth of it. At 0.1 us
+both short forms stopped with 'timestep too small' after 0.55 ms, on the deep
+n-well diode as above, and at 0.5 us neither finished within sign-off's
+30 minutes.
 
 Sensing at the terminals
 ------------------------
@@ -384,12 +544,12 @@ Results
 -------
 
 The table gives the figures of ``operate`` on the schematic at 600 uA, from the run
-of ``signoff run signoff/bridge_schematic.toml`` on 2026-12-21, with the junction
-areas on every device and the bench's step of gear at 1 us. The figures at
-20 kohm come from a start at 4.6 V after two cycles, and VRECT is still rising
-there, because the clamp that holds it near 5 V is not built yet. The sense supply
-is the largest over the loads of the row; at 200 kohm, without the clamp, VRECT
-reaches 7.0 to 7.1 V in the run.
+of ``signoff run signoff/bridge_schematic.toml`` on 2026-12-22, with the junction
+areas on every device, the generated junction include and the bench's step of
+gear at 1 us. The figures at 20 kohm come from a start at 4.6 V after two cycles,
+and VRECT is still rising there, because the clamp that holds it near 5 V is not
+built yet. The sense supply is the largest over the loads of the row; at
+200 kohm, without the clamp, VRECT reaches 7.0 to 7.1 V in the run.
 
 .. list-table::
    :header-rows: 1
@@ -405,89 +565,79 @@ reaches 7.0 to 7.1 V in the run.
      - 40.8
      - 0.080
      - 2.70 / 2.63
-     - 1.51
+     - 1.49
      - 4.83
-     - 6.45
+     - 6.50
    * - tt 27 C
      - 49.7
      - 0.068
      - 2.89 / 2.81
-     - 1.68
+     - 1.69
      - 4.87
-     - 5.22
+     - 6.82
    * - tt 125 C
      - 65.1
-     - 0.069
+     - 0.068
      - 3.17 / 3.07
-     - 1.95
+     - 1.96
      - 4.93
-     - 5.20
+     - 4.43
    * - ss -40 C
      - 42.1
      - 0.075
      - 2.69 / 2.62
-     - 1.51
+     - 1.52
      - 4.83
-     - 5.83
+     - 7.33
    * - ss 27 C
      - 51.5
      - 0.064
      - 2.89 / 2.81
-     - 1.71
+     - 1.69
      - 4.88
-     - 4.65
+     - 4.67
    * - ss 125 C
      - 67.8
      - 0.060
      - 3.17 / 3.08
-     - 1.97
+     - 1.95
      - 4.94
-     - 4.44
+     - 4.56
    * - ff -40 C
      - 39.6
      - 0.086
      - 2.71 / 2.64
-     - 1.50
+     - 1.51
      - 4.83
      - 7.20
    * - ff 27 C
      - 47.9
      - 0.073
      - 2.89 / 2.81
-     - 1.68
+     - 1.67
      - 4.87
-     - 7.61
+     - 5.92
    * - ff 125 C
      - 62.5
      - 0.084
      - 3.17 / 3.07
      - 1.93
      - 4.93
-     - 6.07
-
-The table predates the generated ``benches/bridge_parasitics.inc``, whose PNPs
-and switch wells are smaller than those of the hand-written include before it.
-``bridge_ci`` with the generated include (run of 2026-12-21) gave the drop,
-reverse charge, Vf1, Vf2 and VRECT of the table at its four corners to the
-table's last digit, and the asymmetry within 0.02 points.
-The sense supply moved at 200 kohm, most at ss -40 C (7.55 uA against
-5.83 uA), still inside its 10 uA row.
+     - 4.67
 
 Each of the two cycles gave the same asymmetry, so the worst over the cycles after
 the first equals the last. The 40 mismatch samples at tt 27 C gave asymmetries
-from 0.18% to 3.00%. ``bridge_ci`` gave the same figures at its four corners.
+from 0.077% to 3.56%. ``bridge_ci`` gave the same figures at its four corners.
 Every row of the table meets its limit on the schematic: the drop at most 360 mV,
 the reverse charge under 1%, the asymmetry at most 10% and the sense supply at
 most 10 uA. ``vrect_peak`` fails (6.97 to 7.13 V at 200 kohm) until the clamp is
 built, and ``oxide_stress`` waits for its post script.
 
-The rows of the cold start, the clock stop and the sense margin were run on the
-schematic at nine corners (``signoff sim`` on ``bridge_schematic``, runs of
-2026-12-21), and ``bridge_ci`` gave the same figures at its four corners. The
-cold start is given at 10 / 200 kohm. The sense margin and drop are those of
-``mdde_dc``, the least margin over the four elements and the largest drop. The
-clock-stop figure is the reverse charge over the forward charge in the cycle
-after the stop, with the forward charge beside it.
+The rows of the cold start, the clock stop and the sense margin were run in the
+same ``bridge_schematic`` run. The cold start is given at 10 / 200 kohm. The sense
+margin and drop are those of ``mdde_dc``, the least margin over the four elements
+and the largest drop. The clock-stop figure is the reverse charge over the forward
+charge in the cycle after the stop, with the forward charge beside it.
 
 .. list-table::
    :header-rows: 1
@@ -502,17 +652,17 @@ after the stop, with the forward charge beside it.
      - 0.892 / 0.813
      - 596.5
      - 43.3
-     - 0.444
-     - 0.203
+     - 0.287
+     - 0.31
    * - tt 27 C
      - 0.869 / 0.794
-     - 429.3
+     - 429.7
      - 52.7
-     - 8.47
-     - 0.0099
+     - 40.3
+     - 0.0021
    * - tt 125 C
      - 0.827 / 0.762
-     - 171.0
+     - 171.1
      - 68.9
      - not measured
      - 0
@@ -521,13 +671,13 @@ after the stop, with the forward charge beside it.
      - 593.4
      - 46.4
      - 2966
-     - 0.00003
+     - 3e-05
    * - ss 27 C
-     - 0.883 / 0.800
+     - 0.883 / 0.799
      - 424.3
      - 57.0
      - 1125
-     - 0.00007
+     - 7.3e-05
    * - ss 125 C
      - 0.834 / 0.764
      - 164.4
@@ -536,22 +686,22 @@ after the stop, with the forward charge beside it.
      - 0
    * - ff -40 C
      - 0.887 / 0.811
-     - 601.3
+     - 600.7
      - 42.0
-     - 0.098
-     - 0.965
+     - 0.099
+     - 0.96
    * - ff 27 C
      - 0.862 / 0.789
      - 437.5
      - 50.8
-     - 0.313
-     - 0.274
+     - 0.312
+     - 0.27
    * - ff 125 C
      - 0.829 / 0.763
      - 179.9
      - 66.2
-     - 15276
-     - 0.000007
+     - 22804
+     - 4.6e-06
 
 The cold start meets its row of at most 20 cycles and the sense margin its row
 of at least 100 mV at every corner. The least margin is that of the N side of
@@ -761,6 +911,8 @@ in the same way at the four ``bridge_ci`` corners (runs of 2026-12-21).
   ``element_dc`` uses, the latch of the P-type element on VN set itself at
   ss 125 C as its reset let go at the start of the second phase, with no set
   input, and the element read a turn-on of 64 mV.
+* ``dip_recovery`` runs gear at 1 us and was not compared at a finer step, for
+  the reason given under Dip of the transducer current.
 
 Oxide stress
 ------------
@@ -881,6 +1033,12 @@ counts the runs of each configuration that runs the bridge, from the runs of
      - 4: 4 corners
      - 48 to 101
      - 5.3
+   * - ``bridge_ci``
+     - ``make check``, CI
+     - ``dip_recovery``
+     - 2: tt 27 C and ff 27 C
+     - about 35
+     - 1.2
    * - ``bridge_schematic``
      - ``make signoff-full``
      - ``operate``
@@ -901,7 +1059,9 @@ counts the runs of each configuration that runs the bridge, from the runs of
      - 0
 
 The ``bridge_ci`` figures come from the ``.ci/run`` of 2026-12-21 at e447d47,
-whose ``bridge_ci`` took 2073 s on two cores. The ``operate`` figures of
+whose ``bridge_ci`` took 2073 s on two cores, and those of ``dip_recovery`` from a
+``signoff sim`` of its two runs side by side on two cores, which took 37 s
+(2026-12-22). The same two runs sit in ``bridge_schematic``. The ``operate`` figures of
 ``bridge_schematic`` come from its run before bridge step 2, which took 2057 s on
 six cores beside a CI run on the other two, and the new benches of that view were
 run bench by bench with ``signoff sim`` (runs of 2026-12-21).
@@ -941,23 +1101,34 @@ Open points
 * With trtol 1 or the gear method, the low-supply runs stop with 'timestep too
   small' on the deep n-well diode of switch B, which hangs on 1 ohm. The cold
   start showed the same as a terminal passed about 0.33 V below ground at
-  -40 C, and the trouble lies in the sidewall part of the kit's diode model
-  (Time step). ``cold_start`` steps over it with the trapezoidal rule and a
-  charge tolerance of 1 pC, but a run at 0.5 us still stops at ss -40 C. The
-  start-up bench of bridge step 3 charges from 0 V through the same state.
+  -40 C. The cause is ngspice's sidewall charge above half the sidewall
+  potential (Dip of the transducer current), which steps by a few fC.
+  ``cold_start`` steps over it with the trapezoidal rule and a charge tolerance
+  of 1 pC, but a run at 0.5 us still stops at ss -40 C, and ``dip_recovery``
+  needs reltol 1e-3. The start-up bench of bridge step 3 charges from 0 V
+  through the same state.
 * The operating point leaves the state of each driver's gate open, so the bench
   resets both drivers with a falling clock edge before it joins the inductor. A
   run that started from 5.0 V at 200 kohm stopped with 'timestep too small'
   within 0.2 us at ss -40 C, so the bench starts loads above 50 kohm from 4.8 V.
 * After the clock stops, the flip drivers do not hold their switches off
+  against the bench's ``rshunt`` once a boot capacitor is below about 1 V
   (Clock stop, and C1 in ``doc/design_review.rst``), so
   ``reverse_charge_no_clock`` fails at six of the nine corners on the schematic
   and stays in ``signoff/pending`` with its figures. The fix belongs to the flip
   network study.
+* During a dip of the transducer current, while VRECT_A is below about 1 V, a
+  driver's half latch can rest with its gate 0.3 to 0.7 V above its source
+  between pulses (Dip of the transducer current). The switch is then in weak
+  inversion, the reverse charge after the return meets its row, and the
+  rule that each gate stays at its source at every VRECT_A is not met there.
+  ``dip_gate_off`` holds the gate only after the return, where it is met.
 * ``tests/faults/release_trip_reverse.patch``, the test patch of finding F4,
   does not fail the clock-stop row: with the switch gates held it reads 0.0828%
   against 0.0838% at tt 27 C (C2). Its fault entry comes with the bridge layout
-  and is expected to stay a listed miss.
+  and is expected to stay a listed miss. These runs were made with the driver
+  before its reset change and were not repeated, and the patched copy without
+  ``rshunt`` stops with 'timestep too small' in its first 50 ns.
 * The flip switches' deep n-wells in ``benches/bridge_parasitics.inc`` are
   estimates until the flip network is laid out, and the bridge study's switch
   size sweep keeps the 1000 um switch's wells at 500 and 2000 um.

@@ -209,7 +209,7 @@ rule.
      - ``reverse_charge_no_clock``: the reverse charge per cycle after the clock
        stops at VRECT = 3 V, at most 1% (bench ``clock_stop``). On the bridge
        schematic it is met at tt -40 C, ff -40 C and ff 27 C and missed at the
-       other corners (8.5% at tt 27 C), because the flip drivers do not hold
+       other corners (40.3% at tt 27 C), because the flip drivers do not hold
        their switches off once the clock stops (C1). With each switch's gate
        held at its source the elements give 0.081% to 0.108% at the four
        ``bridge_ci`` corners, so they release on their own reversal. The row
@@ -315,9 +315,10 @@ records the probes behind F1 and F2.
        ``clamp_threshold`` in ``signoff/bridge.rows.toml``, which both views
        include, and ``tests/faults/release_trip_reverse.patch``, which moves the
        release trip of both elements 5 mV towards reverse (``element_dc`` reads
-       -1.5 and -1.3 mV against 3.5 and 3.7 mV at tt 27 C). At tt 27 C the
-       patched bridge gives 3.66% after the clock stops, but the bridge without
-       the patch gives 8.47%, so the row does not tell them apart (C1). With the
+       -1.5 and -1.3 mV against 3.5 and 3.7 mV at tt 27 C). At tt 27 C, with the
+       driver before its reset change, the patched bridge gave 3.66% after the
+       clock stops and the bridge without the patch 8.47%, so the row does not
+       tell them apart (C1). With the
        switch gates held at their sources the patched copy gives 0.0828%
        against 0.0838% unpatched, so the patch survives the row (C2). Its fault
        entry comes with the bridge layout and is expected to stay a listed miss.
@@ -628,7 +629,8 @@ Found by the benches of bridge step 2
 -------------------------------------
 
 ``cold_start``, ``clock_stop`` and ``mdde_dc`` were run on the bridge schematic
-at the four ``bridge_ci`` corners and at nine corners (``doc/bridge.rst``).
+at the four ``bridge_ci`` corners and at nine corners (``doc/bridge.rst``), and
+``dip_recovery`` came with D1.
 
 .. list-table::
    :header-rows: 1
@@ -640,20 +642,19 @@ at the four ``bridge_ci`` corners and at nine corners (``doc/bridge.rst``).
      - fix
      - test or run that covers it
    * - C1
-     - After the clock stops at VRECT = 3 V, the last pulse leaves switch A on,
-       its gate 2.0 to 2.3 V above VP, until its boot capacitor has run down
-       (about 2.5 ms), and then the gate floats 0.7 to 0.8 V above VP as VP
-       falls. Switch B does the same half a period later. The switches pass up
-       to 270 uA through the inductor and the other switch's junction, so
-       \|VP - VN\| never reaches VRECT after the stop. A start from 4.6 V
-       resets the gate at the end of the pulse, but the boot capacitor still
-       runs down within 0.5 ms while its terminal sits high.
+     - After the clock stops at VRECT = 3 V, each boot capacitor runs down while
+       its terminal sits high. Below about 1 V of boot voltage the driver's set
+       mirror multiplies any current drawn at its input about a hundred times
+       into the switch gate, and the 10 Gohm that the bench's ``rshunt`` puts
+       from every node to ground draws such a current. The switches then pass
+       current through the inductor and the other switch's junction, so
+       \|VP - VN\| never reaches VRECT after the stop.
      - critical
-     - The flip network must reset each gate at the end of its pulse and hold it
-       within 0.3 V of its source with the clock stopped at every VRECT_A from
-       0 to 5.1 V, as V4 already asks, without relying on a boot charge that
-       runs down while the terminal sits high. This goes to the flip network
-       study.
+     - Open. Without ``rshunt`` the row reads 0.060% to 0.079% where the bench
+       runs, but it stops with 'timestep too small' at tt 27 C and ff 27 C. The
+       flip network must hold each gate within 0.3 V of its source with the
+       clock stopped at every VRECT_A from 0 to 5.1 V against such a leak, as
+       V4 asks. This goes to the flip network study.
      - ``reverse_charge_no_clock`` on the bridge, listed with its figures
        (met at 3 of 9 corners on the schematic), and ``flip_once`` with its
        ``off_gate_v`` row once the flip network is built.
@@ -676,6 +677,13 @@ at the four ``bridge_ci`` corners and at nine corners (``doc/bridge.rst``).
        this calculation.
      - ``tests/faults/release_trip_reverse.patch`` through ``clock_stop`` at
        tt 27 C, with and without the switch gates held.
+   * - D1
+     - After Ip dips to 20 uA, VRECT_A falls to 0.44 V, the reset cascode passes
+       nothing, and both switches stay on.
+     - critical
+     - Reset cascode gate at the higher of VRECT_A and D.
+     - ``dip_recovery``, ``dip_gate_off``.
+
 
 Retired rows
 ------------
