@@ -33,7 +33,12 @@ Design
      - source of the clamp's shunt device, joined to ground outside the block;
        unconnected inside until the clamp is built
    * - CLK_A, CLK_B
-     - flip clocks, 0 V to the corner supply, 45 us from each zero crossing of Ip
+     - flip clocks, 0 V to the corner supply, 45 us from each zero crossing of Ip.
+       CLK_A pulses at the crossing after which Ip flows into VP, the flip that
+       raises VP, and CLK_B at the other. Switch B's drain junction steers the
+       flip that raises VP and switch A's the one that lowers it, so with the
+       clocks the other way round no current path exists and neither flip
+       happens.
 
 The elements are those of the MDDE design study (``doc/mdde_study.rst``) with
 their shared bias. Every element is released at both flips: a NOR gate and an
@@ -548,8 +553,12 @@ of ``signoff run signoff/bridge_schematic.toml`` on 2026-12-22, with the junctio
 areas on every device, the generated junction include and the bench's step of
 gear at 1 us. The figures at 20 kohm come from a start at 4.6 V after two cycles,
 and VRECT is still rising there, because the clamp that holds it near 5 V is not
-built yet. The sense supply is the largest over the loads of the row; at
-200 kohm, without the clamp, VRECT reaches 7.0 to 7.1 V in the run.
+built yet. Once settled at 20 kohm VRECT peaks above 5.5 V (the whole sequence of
+the dip bench reaches cycle means of 5.29 to 5.50 V there), so ``vrect_peak`` and
+``oxide_stress`` fail on the schematic, and the bridge must not run at light load
+before the clamp is built. The sense supply is the largest over the loads of the
+row. At 200 kohm VRECT reaches 7.0 to 7.1 V at the end of the two-cycle run and
+keeps rising after it, past the 10.5 V drain rating of the devices.
 
 .. list-table::
    :header-rows: 1
@@ -629,9 +638,12 @@ Each of the two cycles gave the same asymmetry, so the worst over the cycles aft
 the first equals the last. The 40 mismatch samples at tt 27 C gave asymmetries
 from 0.077% to 3.56%. ``bridge_ci`` gave the same figures at its four corners.
 Every row of the table meets its limit on the schematic: the drop at most 360 mV,
-the reverse charge under 1%, the asymmetry at most 10% and the sense supply at
-most 10 uA. ``vrect_peak`` fails (6.97 to 7.13 V at 200 kohm) until the clamp is
-built, and ``oxide_stress`` waits for its post script.
+the reverse charge under 1%, the asymmetry at most 10%, and the sense supply at
+most 10 uA over the two cycles of the run. Settled at 200 kohm without the clamp,
+where VRECT keeps rising, the sense supply exceeds 10 uA, so that case fails
+until the clamp is built. ``vrect_peak`` fails (6.97 to 7.13 V at the end of the
+two cycles at 200 kohm), and ``oxide_stress`` fails on the schematic (Oxide
+stress) while its post script is still to come.
 
 The rows of the cold start, the clock stop and the sense margin were run in the
 same ``bridge_schematic`` run. The cold start is given at 10 / 200 kohm. The sense
@@ -958,7 +970,8 @@ flip, and the lowest is the series node of a clock NOR gate, pushed down by the
 clock's falling edge. The series node of the elements' NAND gates, which reached
 126 V before the schematic carried junction areas, and 30 V with the junctions
 but the trapezoidal rule, stays between -0.65 V and 0.85 V above VRECT. At
-200 kohm, where VRECT rises to 7 V without the clamp, the stress follows VRECT.
+200 kohm, where VRECT reaches 7 V at the end of the two cycles and keeps rising
+after them without the clamp, the stress follows VRECT.
 At 20 kohm the largest \|Vgd\|, 5.88 V, exceeds the 5.5 V of the stress row with
 VRECT at 5.06 V. Both the clamp and the stress row come with bridge step 3.
 
@@ -1088,9 +1101,12 @@ Open points
 
 * The bridge has no layout, so every row stands in ``signoff/pending`` for its
   post-extraction item, and LVS, DRC and extraction wait for the layout.
-* The VRECT clamp is not built. At 200 kohm VRECT rises to about 7 V over the two
-  cycles of ``operate``, so ``vrect_peak`` fails on the schematic, and the sense
-  supply at 200 kohm is read at that voltage.
+* The VRECT clamp is not built. At 200 kohm VRECT reaches about 7 V at the end
+  of the two cycles of ``operate`` and keeps rising after them, past the 10.5 V
+  drain rating, and at 20 kohm it settles with peaks above 5.5 V. So
+  ``vrect_peak`` and ``oxide_stress`` fail on the schematic, the sense supply
+  holds its row at 200 kohm only over the two cycles, and the bridge must not
+  run at light load before the clamp is built.
 * ``oxide_stress_v`` is not printed by ``operate`` yet. The stress scan of the
   bridge study reads every device (Oxide stress), and at 20 kohm its largest
   \|Vgd\| is 5.88 V, above the 5.5 V of the stress row, with VRECT at 5.06 V
