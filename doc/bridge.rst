@@ -309,10 +309,10 @@ every short form did. ``rshunt`` would set the gates at low boot voltage, as
 under Clock stop.
 
 The short form at tt 27 C and ff 27 C, in the ``bridge_schematic`` run of
-2026-12-22, gives the figures below. Before the driver's reset cascode took its
-gate from the higher of VRECT_A and D, the same bench left both gates 1.00 V above
-their sources, VRECT fell to 0.236 V by the third cycle, and the reverse charge of
-that cycle read 8.19% at tt 27 C and 15.05% at ff 27 C.
+2026-12-22, gives the figures below. On a copy of the driver whose reset cascode
+has its gate at VRECT_A alone, the same bench leaves both gates 1.00 V above their
+sources, VRECT falls to 0.236 V by the third cycle, and the reverse charge of that
+cycle reads 8.19% at tt 27 C and 15.05% at ff 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -331,8 +331,8 @@ that cycle read 8.19% at tt 27 C and 15.05% at ff 27 C.
      - 0.0052
 
 The whole sequence was run with ``signoff sim ... --at full=1`` and each corner's
-temperature (runs of 2026-12-22), once with the driver before its reset change
-and once with the driver as committed. The table gives VRECT and the reverse
+temperature (runs of 2026-12-22), once on that copy and once as committed. The
+table gives VRECT and the reverse
 charge in the twelfth cycle after the return, and ``gate_off_v`` over the whole
 run.
 
@@ -340,10 +340,10 @@ run.
    :header-rows: 1
 
    * - corner
-     - before: VRECT (V) / reverse charge (%)
-     - before: ``gate_off_v`` (V)
-     - now: VRECT (V) / reverse charge (%)
-     - now: ``gate_off_v`` (V)
+     - reset gate at VRECT_A: VRECT (V) / reverse charge (%)
+     - reset gate at VRECT_A: ``gate_off_v`` (V)
+     - as committed: VRECT (V) / reverse charge (%)
+     - as committed: ``gate_off_v`` (V)
    * - tt -40 C
      - did not finish within 30 minutes
      - none
@@ -390,19 +390,19 @@ run.
      - 5.485 / 0.08286
      - 0.38
 
-The run at ff -40 C with the driver as committed was paused for part of its
-30 minutes to give cores to other runs, and the others that did not finish ran
-their 30 minutes whole.
+The run at ff -40 C as committed was paused for part of its 30 minutes to give
+cores to other runs, and the others that did not finish ran their 30 minutes
+whole.
 
 Where it ran, the whole sequence reads as the short form does. At tt 27 C its
 third cycle after the return gave 2.912 V and 0.0127% against 2.924 V and
-0.0128% in the short form, and before the reset change both stayed stuck (0.221 V
-and 3.36% against 0.236 V and 8.19%). At ff 27 C the whole sequence leaves each
+0.0128% in the short form, and with the reset gate at VRECT_A alone both stay
+stuck (0.221 V and 3.36% against 0.236 V and 8.19%). At ff 27 C the whole sequence leaves each
 gate 0.25 to 0.33 V above its terminal at the return, and its third cycle reached
 2.425 V against 2.933 V. Note that the reverse charge alone does not show the
-fault at every corner: before the reset change, VRECT at ff 27 C stayed at
-0.24 V after twelve cycles with a reverse charge of 0.0009%, because almost no
-charge flowed either way, and only ``gate_off_v`` (0.78 V) caught it.
+fault at every corner: with the reset gate at VRECT_A alone, VRECT at ff 27 C
+stays at 0.24 V after twelve cycles with a reverse charge of 0.0009%, because
+almost no charge flows either way, and only ``gate_off_v`` (0.78 V) catches it.
 
 With the driver as committed, the whole sequence still misses 0.3 V of
 ``gate_off_v`` during the dip itself. At VRECT_A below about 1 V the boot voltage
