@@ -23,32 +23,6 @@ proc clock_stop_test::section {} {
     return [bench_part clock_stop "* split each rail current" ".endc"]
 }
 
-# PWL source of points
-proc clock_stop_test::source_line {name plus minus points} {
-    set lines [list "$name $plus $minus pwl("]
-    foreach {time value} $points {
-        lappend lines "+ $time $value"
-    }
-    lappend lines "+ )"
-    return [join $lines \n]
-}
-
-# rectangular current pulses, each {from to current} with the times in us
-#
-# Each edge takes 1 ns centred on its time, so a pulse cut anywhere but in an
-# edge holds exactly its current times its time on either side.
-proc clock_stop_test::pulses {pulses} {
-    set corners {}
-    foreach pulse $pulses {
-        lassign $pulse from to current
-        set begin [expr {$from * 1e-6}]
-        set end [expr {$to * 1e-6}]
-        lappend corners [list [expr {$begin - 0.5e-9}] 0 [expr {$begin + 0.5e-9}] $current \
-            [expr {$end - 0.5e-9}] $current [expr {$end + 0.5e-9}] 0]
-    }
-    return [concat {0 0} {*}[lsort -real -index 0 $corners]]
-}
-
 # time in seconds at which the measure starts
 proc clock_stop_test::stopped {} {
     variable settle
@@ -93,13 +67,13 @@ proc clock_stop_test::run {label options} {
         ".param fp=$fp cycles=$cycles settle=$settle max_step=10u trtol=1" \
         ".csparam fp={fp}" ".csparam cycles={cycles}" ".csparam settle={settle}" \
         ".csparam max_step={max_step}" ".csparam trtol={trtol}" \
-        [source_line Vwave_vrect vrect 0 [dict get $options vrect]]]
+        [pwl_source Vwave_vrect vrect 0 [dict get $options vrect]]]
     foreach element {pp pn np nn} {
         set pulses {}
         if {[dict exists $options currents $element]} {
             set pulses [dict get $options currents $element]
         }
-        lappend lines [source_line Ifeed_$element 0 feed_$element [pulses $pulses]] \
+        lappend lines [pwl_source Ifeed_$element 0 feed_$element [current_pulses $pulses]] \
             "vam_$element feed_$element 0 0"
     }
     lappend lines .control [run_timing $options] [string trimright [section]] .endc .end
@@ -120,21 +94,6 @@ proc clock_stop_test::run {label options} {
     return $output
 }
 
-# named figures of a log, each to three places, the text printed in place of
-# a number, or absent
-proc clock_stop_test::pick {log names} {
-    lassign [study::figures $log] figures missing
-    return [lmap name $names {
-        if {[dict exists $figures $name]} {
-            format %.3f [dict get $figures $name]
-        } elseif {[regexp -line "^$name = (.+)\$" $log -> text]} {
-            string trim $text
-        } else {
-            set name absent
-        }
-    }]
-}
-
 # forward pulses of 300 nC in every element after the stop
 proc clock_stop_test::forward {} {
     return [dict create pp {{600 900 1e-3}} nn {{1100 1400 1e-3}} \
@@ -149,16 +108,6 @@ proc clock_stop_test::with_reverse {charges} {
         dict lappend currents $element [list $from [expr {$from + $charge}] -1e-3]
     }
     return $currents
-}
-
-# pulses of every element moved later by a time in us
-proc clock_stop_test::shifted {currents delay} {
-    return [dict map {element pulses} $currents {
-        lmap pulse $pulses {
-            lassign $pulse from to current
-            list [expr {$from + $delay}] [expr {$to + $delay}] $current
-        }
-    }]
 }
 
 tcltest::test clock_stop-1.0 {the timing and the figure section are found in the deck} -body {
@@ -181,7 +130,7 @@ tcltest::test clock_stop-1.1 {only the charge from the stop on counts} -body {
         pn {{455 555 3e-3} {2100 2250 1e-3}}]
     set vrect {0 3.2 455e-6 3.0 555e-6 2.9 2505e-6 2.6}
     set log [clock_stop_test::run "pulses on both sides of the stop" [dict create currents $currents vrect $vrect]]
-    clock_stop_test::pick $log {reverse_charge_pct forward_charge_uc reverse_charge_uc \
+    log_figures $log {reverse_charge_pct forward_charge_uc reverse_charge_uc \
         reverse_pp_nc reverse_pn_nc reverse_np_nc reverse_nn_nc vrect_stop_v vrect_end_v}
 } -result {5.000 1.200 0.060 20.000 0.000 20.000 20.000 2.950 2.600}
 
@@ -189,28 +138,28 @@ tcltest::test clock_stop-2.1 {a reverse charge of 1.001 % reads past 1 %} -body 
     # 3.003 nC reverse against 300 nC forward
     set currents [dict create pp {{600 900 1e-3}} nn {{1000 1010 -0.3003e-3}}]
     set log [clock_stop_test::run "reverse charge of 1.001 %" [dict create currents $currents]]
-    set percent [lindex [clock_stop_test::pick $log reverse_charge_pct] 0]
+    set percent [lindex [log_figures $log reverse_charge_pct] 0]
     list $percent [expr {$percent > 1}]
 } -result {1.001 1}
 
 tcltest::test clock_stop-2.2 {a reverse charge of 0.999 % reads under 1 %} -body {
     set currents [dict create pp {{600 900 1e-3}} nn {{1000 1010 -0.2997e-3}}]
     set log [clock_stop_test::run "reverse charge of 0.999 %" [dict create currents $currents]]
-    set percent [lindex [clock_stop_test::pick $log reverse_charge_pct] 0]
+    set percent [lindex [log_figures $log reverse_charge_pct] 0]
     list $percent [expr {$percent < 1}]
 } -result {0.999 1}
 
 tcltest::test clock_stop-3.1 {each element's reverse charge is its own, with pp carrying the most} -body {
     set log [clock_stop_test::run "reverse charges 40 10 20 30 nC of pp pn np nn" \
         [dict create currents [clock_stop_test::with_reverse {40 10 20 30}]]]
-    clock_stop_test::pick $log {reverse_pp_nc reverse_pn_nc reverse_np_nc reverse_nn_nc \
+    log_figures $log {reverse_pp_nc reverse_pn_nc reverse_np_nc reverse_nn_nc \
         reverse_charge_uc forward_charge_uc reverse_charge_pct}
 } -result {40.000 10.000 20.000 30.000 0.100 1.200 8.333}
 
 tcltest::test clock_stop-3.2 {each element's reverse charge is its own, with pn carrying the most} -body {
     set log [clock_stop_test::run "reverse charges 10 40 30 20 nC of pp pn np nn" \
         [dict create currents [clock_stop_test::with_reverse {10 40 30 20}]]]
-    clock_stop_test::pick $log {reverse_pp_nc reverse_pn_nc reverse_np_nc reverse_nn_nc \
+    log_figures $log {reverse_pp_nc reverse_pn_nc reverse_np_nc reverse_nn_nc \
         reverse_charge_uc forward_charge_uc reverse_charge_pct}
 } -result {10.000 40.000 30.000 20.000 0.100 1.200 8.333}
 
@@ -219,31 +168,31 @@ tcltest::test clock_stop-3.3 {np and nn carrying the most are told apart as well
         [dict create currents [clock_stop_test::with_reverse {10 20 40 30}]]]
     set second [clock_stop_test::run "reverse charges 20 30 10 40 nC of pp pn np nn" \
         [dict create currents [clock_stop_test::with_reverse {20 30 10 40}]]]
-    list [clock_stop_test::pick $first {reverse_pp_nc reverse_pn_nc reverse_np_nc reverse_nn_nc}] \
-        [clock_stop_test::pick $second {reverse_pp_nc reverse_pn_nc reverse_np_nc reverse_nn_nc}]
+    list [log_figures $first {reverse_pp_nc reverse_pn_nc reverse_np_nc reverse_nn_nc}] \
+        [log_figures $second {reverse_pp_nc reverse_pn_nc reverse_np_nc reverse_nn_nc}]
 } -result {{10.000 20.000 40.000 30.000} {20.000 30.000 10.000 40.000}}
 
 tcltest::test clock_stop-4.1 {no forward charge after the stop prints no percentage} -body {
     # forward charge before the stop only, and 10 nC reverse after it
     set currents [dict create pp {{100 400 1e-3} {600 610 -1e-3}}]
     set log [clock_stop_test::run "no forward charge after the stop" [dict create currents $currents]]
-    clock_stop_test::pick $log {reverse_charge_pct forward_charge_uc reverse_charge_uc}
+    log_figures $log {reverse_charge_pct forward_charge_uc reverse_charge_uc}
 } -result {{not measured, no forward charge flowed after the stop} 0.000 0.010}
 
 tcltest::test clock_stop-5.1 {a run that ended a cycle early prints no figure but why} -body {
     set options [dict create currents [clock_stop_test::with_reverse {10 10 10 10}] \
         tran_stop [expr {[clock_stop_test::stop] - 1e-3}]]
     set log [clock_stop_test::run "a run a cycle short" $options]
-    set percent [lindex [clock_stop_test::pick $log reverse_charge_pct] 0]
+    set percent [lindex [log_figures $log reverse_charge_pct] 0]
     list [string match "not measured, the run ended at *" $percent] \
-        [clock_stop_test::pick $log {forward_charge_uc reverse_charge_uc reverse_pp_nc vrect_stop_v vrect_end_v}]
+        [log_figures $log {forward_charge_uc reverse_charge_uc reverse_pp_nc vrect_stop_v vrect_end_v}]
 } -result {1 {absent absent absent absent absent}}
 
 tcltest::test clock_stop-5.2 {a run that ended 1 us early prints no percentage} -body {
     set options [dict create currents [clock_stop_test::with_reverse {10 10 10 10}] \
         tran_stop [expr {[clock_stop_test::stop] - 1e-6}]]
     set log [clock_stop_test::run "a run 1 us short" $options]
-    string match "not measured, the run ended at *" [lindex [clock_stop_test::pick $log reverse_charge_pct] 0]
+    string match "not measured, the run ended at *" [lindex [log_figures $log reverse_charge_pct] 0]
 } -result 1
 
 tcltest::test clock_stop-5.3 {at 150 Hz, whose stop prints rounded, a whole run is measured} -body {
@@ -252,12 +201,12 @@ tcltest::test clock_stop-5.3 {at 150 Hz, whose stop prints rounded, a whole run 
     set clock_stop_test::fp 150.0
     try {
         set delay [expr {([clock_stop_test::stopped] - 505e-6) * 1e6}]
-        set currents [clock_stop_test::shifted [clock_stop_test::with_reverse {10 10 10 10}] $delay]
+        set currents [shifted_pulses [clock_stop_test::with_reverse {10 10 10 10}] $delay]
         set log [clock_stop_test::run "a whole run at 150 Hz" [dict create currents $currents]]
     } finally {
         set clock_stop_test::fp $saved
     }
-    clock_stop_test::pick $log {reverse_charge_pct forward_charge_uc reverse_charge_uc}
+    log_figures $log {reverse_charge_pct forward_charge_uc reverse_charge_uc}
 } -result {3.333 1.200 0.040}
 
 tcltest::cleanupTests

@@ -28,32 +28,6 @@ proc dip_recovery_test::gate_section {} {
     return [bench_part dip_recovery "* read the gates outside" "* keep the waveforms"]
 }
 
-# PWL source of points
-proc dip_recovery_test::source_line {name plus minus points} {
-    set lines [list "$name $plus $minus pwl("]
-    foreach {time value} $points {
-        lappend lines "+ $time $value"
-    }
-    lappend lines "+ )"
-    return [join $lines \n]
-}
-
-# rectangular current pulses, each {from to current} with the times in us
-#
-# Each edge takes 1 ns centred on its time, so a pulse cut anywhere but in an
-# edge holds exactly its current times its time on either side.
-proc dip_recovery_test::pulses {pulses} {
-    set corners {}
-    foreach pulse $pulses {
-        lassign $pulse from to current
-        set begin [expr {$from * 1e-6}]
-        set end [expr {$to * 1e-6}]
-        lappend corners [list [expr {$begin - 0.5e-9}] 0 [expr {$begin + 0.5e-9}] $current \
-            [expr {$end - 0.5e-9}] $current [expr {$end + 0.5e-9}] 0]
-    }
-    return [concat {0 0} {*}[lsort -real -index 0 $corners]]
-}
-
 # time in seconds at which a whole run stops
 proc dip_recovery_test::stop {} {
     variable dip_to
@@ -94,7 +68,7 @@ proc dip_recovery_test::run {label options} {
         ".param fp=$fp return_cycles=$return_cycles dip_to=$dip_to max_step=10u" \
         ".csparam fp={fp}" ".csparam return_cycles={return_cycles}" ".csparam dip_to={dip_to}" \
         ".csparam max_step={max_step}" \
-        [source_line Vwave_vrect [dict get $options vrect_node] 0 [dict get $options vrect]]]
+        [pwl_source Vwave_vrect [dict get $options vrect_node] 0 [dict get $options vrect]]]
     foreach element {pp pn np nn} {
         if {$element in [dict get $options drop]} {
             continue
@@ -103,11 +77,11 @@ proc dip_recovery_test::run {label options} {
         if {[dict exists $options currents $element]} {
             set pulses [dict get $options currents $element]
         }
-        lappend lines [source_line Ifeed_$element 0 feed_$element [pulses $pulses]] \
+        lappend lines [pwl_source Ifeed_$element 0 feed_$element [current_pulses $pulses]] \
             "vam_$element feed_$element 0 0"
     }
-    lappend lines [source_line Vwave_gate_a wave_gate_a 0 [dict get $options gate_a]] \
-        [source_line Vwave_gate_b [dict get $options gate_node] 0 [dict get $options gate_b]]
+    lappend lines [pwl_source Vwave_gate_a wave_gate_a 0 [dict get $options gate_a]] \
+        [pwl_source Vwave_gate_b [dict get $options gate_node] 0 [dict get $options gate_b]]
     lappend lines .control [run_timing $options] "let settle = $dip_to" \
         "let gate_a = v(wave_gate_a)" "let gate_b = v(gate_b)" \
         [string trimright [section]] [string trimright [gate_section]] .endc .end
@@ -128,21 +102,6 @@ proc dip_recovery_test::run {label options} {
     return $output
 }
 
-# named figures of a log, each to three places, the text printed in place of
-# a number, or absent
-proc dip_recovery_test::pick {log names} {
-    lassign [study::figures $log] figures missing
-    return [lmap name $names {
-        if {[dict exists $figures $name]} {
-            format %.3f [dict get $figures $name]
-        } elseif {[regexp -line "^$name = (.+)\$" $log -> text]} {
-            string trim $text
-        } else {
-            set name absent
-        }
-    }]
-}
-
 # forward pulses of 100 nC in every element in each of the two cycles
 proc dip_recovery_test::forward {} {
     return [dict create \
@@ -157,16 +116,6 @@ proc dip_recovery_test::with_reverse {element cycle charge} {
     set from [expr {$cycle == 1 ? 1400 : 2400}]
     dict lappend currents $element [list $from [expr {$from + $charge}] -1e-3]
     return $currents
-}
-
-# pulses of every element moved later by a time in us
-proc dip_recovery_test::shifted {currents delay} {
-    return [dict map {element pulses} $currents {
-        lmap pulse $pulses {
-            lassign $pulse from to current
-            list [expr {$from + $delay}] [expr {$to + $delay}] $current
-        }
-    }]
 }
 
 tcltest::test dip_recovery-1.0 {the timing and the figure section are found in the deck} -body {
@@ -189,7 +138,7 @@ tcltest::test dip_recovery-1.1 {only the charge after the return counts, cycle b
     set vrect {0 0.4 505e-6 0.4 1505e-6 1.4 2505e-6 1.8}
     set log [dip_recovery_test::run "pulses on both sides of the return" \
         [dict create currents $currents vrect $vrect]]
-    dip_recovery_test::pick $log {reverse_charge_cycle_1 reverse_charge_cycle_2 \
+    log_figures $log {reverse_charge_cycle_1 reverse_charge_cycle_2 \
         vrect_cycle_1 vrect_cycle_2 reverse_charge_pct forward_charge_uc reverse_charge_uc vrect_v}
 } -result {2.500 2.000 0.900 1.600 2.000 0.400 0.008 1.600}
 
@@ -197,14 +146,14 @@ tcltest::test dip_recovery-2.1 {a reverse charge of 1.001 % in the last cycle re
     # 6.006 nC reverse against 600 nC forward
     set currents [dict create pp {{1600 2200 1e-3}} nn {{2300 2310 -0.6006e-3}}]
     set log [dip_recovery_test::run "reverse charge of 1.001 %" [dict create currents $currents]]
-    set percent [lindex [dip_recovery_test::pick $log reverse_charge_pct] 0]
+    set percent [lindex [log_figures $log reverse_charge_pct] 0]
     list $percent [expr {$percent > 1}]
 } -result {1.001 1}
 
 tcltest::test dip_recovery-2.2 {a reverse charge of 0.999 % in the last cycle reads under 1 %} -body {
     set currents [dict create pp {{1600 2200 1e-3}} nn {{2300 2310 -0.5994e-3}}]
     set log [dip_recovery_test::run "reverse charge of 0.999 %" [dict create currents $currents]]
-    set percent [lindex [dip_recovery_test::pick $log reverse_charge_pct] 0]
+    set percent [lindex [log_figures $log reverse_charge_pct] 0]
     list $percent [expr {$percent < 1}]
 } -result {0.999 1}
 
@@ -213,7 +162,7 @@ tcltest::test dip_recovery-3.1 {the reverse charge of every element counts} -bod
     foreach element {pp pn np nn} {
         set log [dip_recovery_test::run "4 nC reverse in $element" \
             [dict create currents [dip_recovery_test::with_reverse $element 2 4]]]
-        lappend results [dip_recovery_test::pick $log {reverse_charge_pct reverse_charge_uc}]
+        lappend results [log_figures $log {reverse_charge_pct reverse_charge_uc}]
     }
     set results
 } -result {{1.000 0.004} {1.000 0.004} {1.000 0.004} {1.000 0.004}}
@@ -229,7 +178,7 @@ tcltest::test dip_recovery-3.2 {the forward charge of every element counts} -bod
         }
         set log [dip_recovery_test::run "no forward charge of $element in the last cycle" \
             [dict create currents $currents]]
-        lappend results [dip_recovery_test::pick $log {forward_charge_uc reverse_charge_pct}]
+        lappend results [log_figures $log {forward_charge_uc reverse_charge_pct}]
     }
     set results
 } -result {{0.300 4.000} {0.300 4.000} {0.300 4.000} {0.300 4.000}}
@@ -241,15 +190,15 @@ tcltest::test dip_recovery-3.3 {the figure is the last cycle's with the larger r
     set second [dip_recovery_test::run "6 nC reverse in cycle 1, 30 nC in cycle 2" \
         [dict create currents [dict merge [dip_recovery_test::with_reverse pn 2 30] \
             [dict create np [list {1100 1200 1e-3} {1400 1406 -1e-3} {2100 2200 1e-3}]]]]]
-    list [dip_recovery_test::pick $first {reverse_charge_cycle_1 reverse_charge_cycle_2 reverse_charge_pct}] \
-        [dip_recovery_test::pick $second {reverse_charge_cycle_1 reverse_charge_cycle_2 reverse_charge_pct}]
+    list [log_figures $first {reverse_charge_cycle_1 reverse_charge_cycle_2 reverse_charge_pct}] \
+        [log_figures $second {reverse_charge_cycle_1 reverse_charge_cycle_2 reverse_charge_pct}]
 } -result {{7.500 1.500 1.500} {1.500 7.500 7.500}}
 
 tcltest::test dip_recovery-4.1 {no forward charge in the last cycle prints no percentage} -body {
     # forward charge in the first cycle only, and 10 nC reverse in the last
     set currents [dict create pp {{600 900 1e-3} {2000 2010 -1e-3}}]
     set log [dip_recovery_test::run "no forward charge in the last cycle" [dict create currents $currents]]
-    dip_recovery_test::pick $log {reverse_charge_cycle_1 reverse_charge_cycle_2 reverse_charge_pct \
+    log_figures $log {reverse_charge_cycle_1 reverse_charge_cycle_2 reverse_charge_pct \
         forward_charge_uc reverse_charge_uc}
 } -result [list 0.000 {not measured, no forward charge flowed} \
     {not measured, no forward charge flowed in the last cycle} 0.000 0.010]
@@ -258,18 +207,18 @@ tcltest::test dip_recovery-5.1 {a run that ended a cycle early reads its first c
     set options [dict create currents [dip_recovery_test::with_reverse nn 2 12] \
         tran_stop [expr {[dip_recovery_test::stop] - 1e-3}]]
     set log [dip_recovery_test::run "a run a cycle short" $options]
-    set texts [dip_recovery_test::pick $log {reverse_charge_cycle_2 reverse_charge_pct vrect_v}]
-    list [dip_recovery_test::pick $log reverse_charge_cycle_1] \
+    set texts [log_figures $log {reverse_charge_cycle_2 reverse_charge_pct vrect_v}]
+    list [log_figures $log reverse_charge_cycle_1] \
         [string match "not measured, the run ended at *" [lindex $texts 0]] \
         [lrange $texts 1 end] \
-        [dip_recovery_test::pick $log {forward_charge_uc reverse_charge_uc}]
+        [log_figures $log {forward_charge_uc reverse_charge_uc}]
 } -result {0.000 1 {{not measured, the last cycle was not read} {not measured, the last cycle was not read}} {absent absent}}
 
 tcltest::test dip_recovery-5.2 {a run that ended 1 us early prints no percentage} -body {
     set options [dict create currents [dip_recovery_test::with_reverse nn 2 12] \
         tran_stop [expr {[dip_recovery_test::stop] - 1e-6}]]
     set log [dip_recovery_test::run "a run 1 us short" $options]
-    dip_recovery_test::pick $log reverse_charge_pct
+    log_figures $log reverse_charge_pct
 } -result {{not measured, the last cycle was not read}}
 
 tcltest::test dip_recovery-5.3 {at 150 Hz, whose stop prints rounded, a whole run is measured} -body {
@@ -293,18 +242,18 @@ tcltest::test dip_recovery-5.3 {at 150 Hz, whose stop prints rounded, a whole ru
     } finally {
         set dip_recovery_test::fp $saved
     }
-    dip_recovery_test::pick $log {reverse_charge_pct forward_charge_uc reverse_charge_uc}
+    log_figures $log {reverse_charge_pct forward_charge_uc reverse_charge_uc}
 } -result {3.000 0.400 0.012}
 
 tcltest::test dip_recovery-6.1 {a missing ammeter prints no figure} -body {
     set log [dip_recovery_test::run "no ammeter on nn" [dict create currents [dip_recovery_test::forward] drop nn]]
-    list [regexp -line {^Error: .*vam_nn} $log] [dip_recovery_test::pick $log {reverse_charge_pct forward_charge_uc}]
+    list [regexp -line {^Error: .*vam_nn} $log] [log_figures $log {reverse_charge_pct forward_charge_uc}]
 } -result {1 {{not measured, the last cycle was not read} absent}}
 
 tcltest::test dip_recovery-6.2 {a VRECT that the measure cannot read prints no figure} -body {
     set options [dict create currents [dip_recovery_test::with_reverse nn 2 12] vrect_node vrect_missing]
     set log [dip_recovery_test::run "no VRECT node" $options]
-    dip_recovery_test::pick $log {vrect_cycle_1 reverse_charge_cycle_2 reverse_charge_pct vrect_v}
+    log_figures $log {vrect_cycle_1 reverse_charge_cycle_2 reverse_charge_pct vrect_v}
 } -result {{not measured, a measure of the cycle failed} {not measured, a measure of the cycle failed} {not measured, the last cycle was not read} {not measured, the last cycle was not read}}
 
 # gate-source voltage that rests at 0 V and steps to a level from one time to
@@ -322,21 +271,21 @@ tcltest::test dip_recovery-7.1 {a gate held high for the 45 us pulse and the res
     set options [dict create gate_a [dip_recovery_test::gate_step 1506 1554 4.5] \
         gate_b [dip_recovery_test::gate_step 1006 1054 4.5]]
     set log [dip_recovery_test::run "gates high in their pulses" $options]
-    dip_recovery_test::pick $log gate_off_v
+    log_figures $log gate_off_v
 } -result 0.000
 
 tcltest::test dip_recovery-7.2 {a gate resting 0.301 V above its source reads past 0.3 V} -body {
     # A's window after its pulse at 1505 us starts at 1555 us, in 100 us pieces
     set options [dict create gate_a [dip_recovery_test::gate_step 1554 1800 0.301]]
     set log [dip_recovery_test::run "gate A at 0.301 V after its pulse" $options]
-    set volts [lindex [dip_recovery_test::pick $log gate_off_v] 0]
+    set volts [lindex [log_figures $log gate_off_v] 0]
     list $volts [expr {$volts > 0.3}]
 } -result {0.301 1}
 
 tcltest::test dip_recovery-7.3 {a gate resting 0.299 V above its source reads under 0.3 V} -body {
     set options [dict create gate_b [dip_recovery_test::gate_step 2000 2400 0.299]]
     set log [dip_recovery_test::run "gate B at 0.299 V between its pulses" $options]
-    set volts [lindex [dip_recovery_test::pick $log gate_off_v] 0]
+    set volts [lindex [log_figures $log gate_off_v] 0]
     list $volts [expr {$volts < 0.3}]
 } -result {0.299 1}
 
@@ -347,33 +296,33 @@ tcltest::test dip_recovery-7.4 {the greater gate is read whichever switch holds 
     set second [dip_recovery_test::run "gate A 0.5 V, gate B 0.8 V" \
         [dict create gate_a [dip_recovery_test::gate_step 550 900 0.5] \
             gate_b [dip_recovery_test::gate_step 1050 1400 0.8]]]
-    list [dip_recovery_test::pick $first gate_off_v] [dip_recovery_test::pick $second gate_off_v]
+    list [log_figures $first gate_off_v] [log_figures $second gate_off_v]
 } -result {0.800 0.800}
 
 tcltest::test dip_recovery-7.8 {a kick of 5 us into a gate counts a twentieth} -body {
     # 2 V for 5 us inside the 100 us piece from 1655 to 1755 us
     set options [dict create gate_a [dip_recovery_test::gate_step 1700 1705 2.0]]
     set log [dip_recovery_test::run "gate A kicked to 2 V for 5 us" $options]
-    dip_recovery_test::pick $log gate_off_v
+    log_figures $log gate_off_v
 } -result 0.100
 
 tcltest::test dip_recovery-7.5 {a gate left high from the start counts before its first pulse} -body {
     # B's first pulse comes 500 us in, so its gate from 5 us on is read
     set options [dict create gate_b [dip_recovery_test::gate_step 1 400 1.0]]
     set log [dip_recovery_test::run "gate B high until 400 us" $options]
-    dip_recovery_test::pick $log gate_off_v
+    log_figures $log gate_off_v
 } -result 1.000
 
 tcltest::test dip_recovery-7.6 {a run that ended early prints no gate figure} -body {
     set options [dict create gate_a [dip_recovery_test::gate_step 550 900 0.8] \
         tran_stop [expr {[dip_recovery_test::stop] - 1e-6}]]
     set log [dip_recovery_test::run "a run 1 us short with gate A high" $options]
-    string match "not measured, the run ended at *" [lindex [dip_recovery_test::pick $log gate_off_v] 0]
+    string match "not measured, the run ended at *" [lindex [log_figures $log gate_off_v] 0]
 } -result 1
 
 tcltest::test dip_recovery-7.7 {a gate that the measure cannot read prints no gate figure} -body {
     set log [dip_recovery_test::run "no gate B node" [dict create gate_node gate_missing]]
-    dip_recovery_test::pick $log gate_off_v
+    log_figures $log gate_off_v
 } -result {{not measured, a measure of the gates failed}}
 
 tcltest::cleanupTests

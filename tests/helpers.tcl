@@ -81,3 +81,54 @@ proc bench_part {bench first_mark last_mark} {
     }
     return [string range $deck $first [expr {$last - 1}]]
 }
+
+# PWL source of points, each a time and a value
+proc pwl_source {name plus minus points} {
+    set lines [list "$name $plus $minus pwl("]
+    foreach {time value} $points {
+        lappend lines "+ $time $value"
+    }
+    lappend lines "+ )"
+    return [join $lines \n]
+}
+
+# PWL points of rectangular current pulses, each {from to current} with the times in us
+#
+# Each edge takes 1 ns centred on its time, so a pulse cut anywhere but in an
+# edge holds exactly its current times its time on either side.
+proc current_pulses {pulses} {
+    set corners {}
+    foreach pulse $pulses {
+        lassign $pulse from to current
+        set begin [expr {$from * 1e-6}]
+        set end [expr {$to * 1e-6}]
+        lappend corners [list [expr {$begin - 0.5e-9}] 0 [expr {$begin + 0.5e-9}] $current \
+            [expr {$end - 0.5e-9}] $current [expr {$end + 0.5e-9}] 0]
+    }
+    return [concat {0 0} {*}[lsort -real -index 0 $corners]]
+}
+
+# pulses of every element, a dict of lists of {from to current}, moved later by a time in us
+proc shifted_pulses {currents delay} {
+    return [dict map {element pulses} $currents {
+        lmap pulse $pulses {
+            lassign $pulse from to current
+            list [expr {$from + $delay}] [expr {$to + $delay}] $current
+        }
+    }]
+}
+
+# named figures of a bench log, each to three places, the text printed in
+# place of a number, or absent
+proc log_figures {log names} {
+    lassign [study::figures $log] figures missing
+    return [lmap name $names {
+        if {[dict exists $figures $name]} {
+            format %.3f [dict get $figures $name]
+        } elseif {[regexp -line "^$name = (.+)\$" $log -> text]} {
+            string trim $text
+        } else {
+            set name absent
+        }
+    }]
+}
